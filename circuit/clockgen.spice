@@ -7,7 +7,7 @@
 * ---- Track request --------------------------------------------------------------
 * FREEZE and SHORT change only while CLK is low, so the gating below has no race.
 XICK  VDD VSS CLK    CLKB   gate_inv
-XTR   VDD VSS CLKB   FREEZE TR     gate_nor2                 $ track unless frozen
+XTR   VDD VSS FREEZE CLKB   TR     gate_nor2                 $ track unless frozen
 XITR  VDD VSS TR     TRB    gate_inv
 XTRE  VDD VSS TR     DONEB  TREB   gate_nand2                $ ends early once the replica trips
 
@@ -26,8 +26,8 @@ XD2   VDD VSS P2I    P2D    gate_delay rlen=10u cside=10u    $ 1.1 ns gap before
 XD0   VDD VSS P1I    P1D0   gate_delay rlen=20u cside=11u    $ 2.5 ns normal pulse
 XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
 XISH  VDD VSS SHORT  SHORTB gate_inv
-XSN   VDD VSS SHORTB P1D0   SELNB  gate_nand2
-XSS   VDD VSS SHORT  P1DL   SELSB  gate_nand2
+XSN   VDD VSS P1D0   SHORTB SELNB  gate_nand2
+XSS   VDD VSS P1DL   SHORT  SELSB  gate_nand2
 XSEL  VDD VSS SELNB  SELSB  ENDP0  gate_nand2
 XIEP  VDD VSS ENDP0  ENDP0B gate_inv
 XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2
@@ -35,7 +35,7 @@ XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2
 * ---- Short-track replica --------------------------------------------------------
 * An NMOS of the sampling switch's type at VDD drive charges a cap_cmim, so the
 * short window scales with the input-path time constant over the corners.
-XRE1  VDD VSS SHORT  P1DL   RENB   gate_nand2
+XRE1  VDD VSS P1DL   SHORT  RENB   gate_nand2
 XRE2  VDD VSS RENB   TRB    REN    gate_nor2                 $ replica runs from the end of p0
 XREP  VDD REN  RNODE VSS sg13_lv_nmos w=0.3u l=0.13u         $ about 10 input time constants to trip
 XRC   RNODE VSS cap_cmim w=8u l=8u                           $ 0.1 pF replica load

@@ -9,6 +9,9 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u       $ twice wn for balanced edges
 .ends gate_inv
 
 * ---- Two-input NAND -------------------------------------------------------------
+* A is next to the output. Give A the input that toggles in normal operation,
+* because an edge on B with A off kicks the middle node below VSS and leaves the
+* upper device with more than VDD across it.
 .subckt gate_nand2 VDD VSS A B Y wn=1u wp=1u
 XMNA Y   A MID VSS sg13_lv_nmos w={wn} l=0.13u     $ stacked pair, doubled width
 XMNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
@@ -17,6 +20,8 @@ XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u
 .ends gate_nand2
 
 * ---- Two-input NOR --------------------------------------------------------------
+* B is next to the output. Give B the input that toggles in normal operation,
+* for the same reason as in the NAND, mirrored to VDD.
 .subckt gate_nor2 VDD VSS A B Y wn=0.5u wp=2u
 XMNA Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u

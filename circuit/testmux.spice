@@ -5,9 +5,9 @@
 .subckt testmux VDD VSS OUTP OUTN TEST SELP SELN P2
 
 * ---- Select decode --------------------------------------------------------------
-XNP   VDD VSS SELP P2   ENPB gate_nand2                      $ OUTP on the bus in hold only
+XNP   VDD VSS P2   SELP ENPB gate_nand2                      $ OUTP on the bus in hold only
 XIP   VDD VSS ENPB ENP  gate_inv
-XNN   VDD VSS SELN P2   ENNB gate_nand2
+XNN   VDD VSS P2   SELN ENNB gate_nand2
 XIN   VDD VSS ENNB ENN  gate_inv
 XNT   VDD VSS SELP SELN TIE  gate_nor2                       $ neither output selected
 
