@@ -4,14 +4,16 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+KLAYOUT  ?= klayout
+LAYOUT   := build/gds/bootswitch.gds build/gds/holdcap.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := typ_1p20V_25C
 FUNCTION := build/signoff/agahold.sim.function/spec/function/$(TYPICAL)/run.log
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim test pytest signoff pending layout clean
 
 # ---- Whole circuit at typical -------------------------------------------------
-sim: build/sequencer.vvp
+sim: build/sequencer.vvp $(LAYOUT)
 	$(SIGNOFF) sim signoff/agahold.toml function --corner $(TYPICAL) --samples 0
 	@grep -E '^level ' $(FUNCTION)
 
@@ -21,7 +23,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/sequencer.vvp
+signoff: build/sequencer.vvp $(LAYOUT)
 	@for config in $(CONFIGS); do \
 		echo "$(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -30,6 +32,12 @@ signoff: build/sequencer.vvp
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ---- Drawn blocks --------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/draw.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/draw.py -rd out=build/gds
 
 # ---- Sequencer image for the test-mode benches ---------------------------------
 include rtl/sequencer.mk

@@ -28,6 +28,7 @@ RUNS = (
     ("test_mode",      "stress_testmode.spice", 28.5e-6),
 )
 STEP = "0.5n"
+SETTLED = 1e-6
 
 # ---- Devices and pairs -------------------------------------------------------
 
@@ -259,13 +260,16 @@ def deck(title, header, netlist, body, pairs, bus, stop, cold):
               for start in range(0, len(nodes), SAVE_CHUNK)]
     lines += [f"tran {STEP} {stop:g}" + (" uic" if cold else ""),
               "let stress_stop = time[length(time)-1]",
+              f"let stress_settled = time ge {SETTLED:g}",
               'echo "stress stop $&stress_stop"',
               f"let stress_high = vecmax({voltage(bus)})",
               f"let stress_low = vecmin({voltage(bus)})",
               'echo "stress bus $&stress_high $&stress_low"']
     for index, (first, second) in enumerate(pairs):
-        lines += [f"let stress_value = vecmax(abs({voltage(first)}-{voltage(second)}))",
-                  f'echo "stress {index} $&stress_value"']
+        lines += [f"let stress_all = abs({voltage(first)}-{voltage(second)})",
+                  "let stress_value = vecmax(stress_all*stress_settled)",
+                  "let stress_start = vecmax(stress_all)",
+                  f'echo "stress {index} $&stress_value $&stress_start"']
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
@@ -297,7 +301,9 @@ def readings(printed, log, count, stop):
         elif index == "bus":
             bus = numbers
         else:
-            values[int(index)] = numbers[0]
+            if len(numbers) != 2:
+                raise BenchError(f"{log}: 'stress {index} {rest}' is not a settled and a whole-run value")
+            values[int(index)] = numbers
     if ended is None or abs(ended - stop) > 1e-3 * stop:
         raise BenchError(f"{log}: the transient stopped at {ended} s, not {stop:g} s")
     if bus is None or len(bus) != 2 or sorted(values) != list(range(count)):
@@ -329,7 +335,7 @@ def main():
 
     cells, _, cell_globals = parse(with_includes(netlist), netlist)
 
-    worst, summary = {}, []
+    worst, summary, start = {}, [], (-1.0, "", "", "")
     for run, stimulus, stop in RUNS:
         body = link_images(inline(LIB / stimulus, set(cells)), folder)
         bench, top, bench_globals = parse(body, LIB / stimulus)
@@ -350,7 +356,9 @@ def main():
         highest = (-1.0, "", "")
         for path, model, terminals in found:
             for pair, (a, b) in (*RATED_PAIRS.items(), *JUNCTION_PAIRS.items()):
-                value = volts.get(tuple(sorted((terminals[a], terminals[b]))), 0.0)
+                value, whole = volts.get(tuple(sorted((terminals[a], terminals[b]))), (0.0, 0.0))
+                if pair in RATED_PAIRS and whole > start[0]:
+                    start = (whole, path, pair, run)
                 if value > worst.get((path, pair), (-1.0,))[0]:
                     worst[(path, pair)] = (value, run, model)
                 if pair in RATED_PAIRS and value > highest[0]:
@@ -370,10 +378,12 @@ def main():
     for line in summary:
         print(line)
     value, path, pair, run, _ = rated[0]
-    print(f"worst {path} {pair} {value:.4f} V in run {run}")
+    print(f"worst {path} {pair} {value:.4f} V in run {run}, from {SETTLED * 1e6:g} us on")
+    print(f"worst {start[1]} {start[2]} {start[0]:.4f} V in run {start[3]}, start included")
     print(f"worst junction {junction[0][1]} {junction[0][2]} {junction[0][0]:.4f} V in run {junction[0][3]}")
     print(f"max_v = {value:.4f}")
     print(f"junction_max_v = {junction[0][0]:.4f}")
+    print(f"start_max_v = {start[0]:.4f}")
     return 0
 
 

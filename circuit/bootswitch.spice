@@ -25,10 +25,7 @@ XMPF  PGATE GATE BOT VSS  sg13_lv_nmos w=1u l=0.13u          $ PGATE follows the
 XMPS  PGATE P1  BOT VSS   sg13_lv_nmos w=1u l=0.13u          $ starts the turn-on
 
 * ---- Gate pull-down with protection device --------------------------------------
-XMPR  GATE VDD  MID VSS   sg13_lv_nmos w=2u l=0.13u          $ keeps Vds of XMOFF below VDD
-XMOFF MID  P1B  VSS VSS   sg13_lv_nmos w=2u l=0.13u          $ discharges the gate in hold
+XMPR  GATE VDD  MID VSS   sg13_lv_nmos w=4u l=0.13u          $ GATE follows MID down, so neither sees VDD + VIN
+XMOFF MID  P1B  VSS VSS   sg13_lv_nmos w=0.3u l=0.13u        $ weak, so GATE falls with BOT first
 
-* ---- Wiring estimates -----------------------------------------------------------
-XWG   GATE VSS cparasitic c=5f                               $ gate route
-XWT   TOP  VSS cparasitic c=10f                              $ top plate route and n-well
 .ends bootswitch

@@ -48,7 +48,10 @@ XRD3  VDD VSS RD2    DONEB  gate_inv
 XBE1  VDD VSS P1EI   P1EB   gate_inv wn=2u wp=4u
 XBE2  VDD VSS P1EB   P1E    gate_inv wn=6u wp=12u            $ sharp sampling edge into 50 fF
 XB11  VDD VSS P1I    P1B    gate_inv wn=2u wp=4u
-XB12  VDD VSS P1IB   P1     gate_inv wn=3u wp=6u             $ boost switches and output reset
+* P1 rises slowly. The boost capacitor's bottom plate dips below VSS while the
+* switch gate charges from it, and a fast P1 would then put more than VDD across
+* XMPS and XMPU of the bootstrapped switch.
+XB12  VDD VSS P1IB   P1     gate_inv wn=3u wp=0.5u           $ fast fall, 0.5 ns rise
 XB21  VDD VSS P2I    P2B    gate_inv wn=2u wp=4u
 XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, test bus and CMFB
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=2u

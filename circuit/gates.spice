@@ -9,24 +9,25 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u       $ twice wn for balanced edges
 .ends gate_inv
 
 * ---- Two-input NAND -------------------------------------------------------------
-* A is next to the output. Give A the input that toggles in normal operation,
-* because an edge on B with A off kicks the middle node below VSS and leaves the
-* upper device with more than VDD across it.
+* XMK holds the stack node at VDD while B is low. A floating stack node is kicked
+* beyond the rail by the gate edges and puts more than VDD across the upper device.
 .subckt gate_nand2 VDD VSS A B Y wn=1u wp=1u
 XMNA Y   A MID VSS sg13_lv_nmos w={wn} l=0.13u     $ stacked pair, doubled width
 XMNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMPA Y   A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMK  MID B VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ stack node keeper, minimum
 .ends gate_nand2
 
 * ---- Two-input NOR --------------------------------------------------------------
-* B is next to the output. Give B the input that toggles in normal operation,
-* for the same reason as in the NAND, mirrored to VDD.
+* XMK holds the stack node at VSS while A is high, for the same reason as in the
+* NAND, mirrored.
 .subckt gate_nor2 VDD VSS A B Y wn=0.5u wp=2u
 XMNA Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u     $ stacked pair, four times wn
 XMPB Y   B MID VDD sg13_lv_pmos w={wp} l=0.13u
+XMK  MID A VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ stack node keeper, minimum
 .ends gate_nor2
 
 * ---- RC delay -------------------------------------------------------------------

@@ -54,9 +54,4 @@ XD18 VSS VSS cap_cmim w=12.85u l=12.85u
 XD19 VSS VSS cap_cmim w=12.85u l=12.85u
 XD20 VSS VSS cap_cmim w=12.85u l=12.85u
 
-* ---- Wiring estimates -----------------------------------------------------------
-XWXP XP VSS cparasitic c=30f                                 $ bottom plates and input route
-XWXN XN VSS cparasitic c=30f
-XWGP GP VSS cparasitic c=20f                                 $ top plates to the OTA input
-XWGN GN VSS cparasitic c=20f
 .ends holdcap
