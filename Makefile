@@ -39,6 +39,19 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/draw.py -rd out=build/gds
 
+# ---- Corner crossings, outside CI ----------------------------------------------
+# The run's verdict is recorded in doc/crossings.md rather than stopping make,
+# because a missed row at a crossing is a finding to record.
+CROSSINGS     := signoff/crossings/agahold_crossings.toml
+CROSSINGS_RUN := build/signoff/agahold_crossings
+
+.PHONY: crossings
+crossings: $(LAYOUT)
+	@mkdir -p build
+	-/usr/bin/time -f '%U %S' -o build/crossings.cpu $(SIGNOFF) run -j 2 $(CROSSINGS)
+	$(PYTHON) doc/crossings.py --config $(CROSSINGS) --run $(CROSSINGS_RUN) \
+		--cpu build/crossings.cpu --out doc/crossings.md
+
 # ---- Sequencer image for the test-mode benches ---------------------------------
 include rtl/sequencer.mk
 

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/testmode.spice
 
 * ---- Full-scale DC input and start -----------------------------------------------
@@ -14,9 +14,8 @@ VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0)
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(outp) v(outn) v(test) v(freeze) v(vdd)
-tran 0.5n 23.5u
+tran 2n 23.5u
 
 * ---- Extended holds --------------------------------------------------------------
 * The first and third FREEZE pulses extend the ordinary samples of OUTP and

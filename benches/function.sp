@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/normal.spice
 * Level 0 is read after 2.5 us, once the common-mode loop has settled.
 .param tstart = 1u
@@ -12,14 +12,8 @@
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(outp) v(outn)
-* A run below 0 C starts with uic, since its operating point fails.
-if $temp lt 0
-  tran 2n 10.5u uic
-else
-  tran 2n 10.5u
-end
+tran 2n 10.5u
 
 * ---- Held samples ---------------------------------------------------------------
 * The second hold of each level is read 10 ns before it ends.

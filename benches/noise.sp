@@ -76,7 +76,6 @@ let cs_pf = 1e12*{$acplot}.cs
 let gp_v = {$tranplot}.settled_gp
 let gn_v = {$tranplot}.settled_gn
 let cmctrl_v = {$tranplot}.settled_cmctrl
-echo "Netlist: schematic"
 print gp_v
 print gn_v
 print cmctrl_v

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/normal.spice
 
 * ---- Zero differential input ----------------------------------------------------
@@ -24,7 +24,6 @@ meas tran held1 find outdiff at=2.49u
 meas tran held2 find outdiff at=2.99u
 meas tran held3 find outdiff at=3.49u
 let offset_mv = 1000*(held1 + held2 + held3)/3
-echo "Netlist: schematic"
 print offset_mv
 .endc
 .end

@@ -137,7 +137,6 @@ end
 if cm_track_deg lt cm_deg
   let cm_deg = cm_track_deg
 end
-echo "Netlist: schematic"
 print load_deg
 print pad_deg
 print cm_hold_deg

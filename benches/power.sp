@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/normal.spice
 
 * ---- Full-scale sine ------------------------------------------------------------
@@ -13,7 +13,6 @@ VINN SRCN 0 sin(0.6 -0.25 0.96875meg 0 0 0)
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save i(vsup) v(vdd)
 tran 2n 12u
 * IBIAS is fed from VDD, so the supply current holds the bias current too.

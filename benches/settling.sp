@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 
 * ---- Steps ----------------------------------------------------------------------
 * The input steps from -0.5 V to +0.5 V and back. Each new sample is held by
@@ -20,14 +20,8 @@ XBSN SELN   DIGLOW VDDB 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(outp) v(outn)
-* A run below 0 C starts with uic, since its operating point fails.
-if $temp lt 0
-  tran 0.5n 6u uic
-else
-  tran 0.5n 6u
-end
+tran 0.5n 6u
 let outdiff = v(outp) - v(outn)
 wrdata outdiff.txt outdiff
 .endc

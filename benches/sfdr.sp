@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/normal.spice
 
 * ---- Coherent full-scale sine ---------------------------------------------------
@@ -15,14 +15,8 @@ VINN SRCN 0 sin(0.6 -0.25 {fin} 0 0 0)
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(outp) v(outn)
-* A run below 0 C starts with uic, since its operating point fails.
-if $temp lt 0
-  tran 2n 36u uic
-else
-  tran 2n 36u
-end
+tran 2n 36u
 let outdiff = v(outp) - v(outn)
 wrdata outdiff.txt outdiff
 .endc

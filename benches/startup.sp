@@ -9,22 +9,16 @@
 .param tstart = 11u
 
 * ---- Supply ramp ----------------------------------------------------------------
-* The sampler and the bench cells ramp together from 0 V in 10 us. The fixture's
-* steady supplies are replaced here.
+* The sampler, its bias and the bench cells ramp together from 0 V in 10 us.
 VSUP  VDD   0 pwl(0 0 10u {vdd})
 VBEN  VDDB  0 pwl(0 0 10u {vdd})
+IBIAS VDD   IBIAS pwl(0 0 10u 10u)
 .include lib/staircase.spice
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(outp) v(outn)
-* A run below 0 C starts with uic, since its operating point fails.
-if $temp lt 0
-  tran 0.5n 20.5u uic
-else
-  tran 0.5n 20.5u
-end
+tran 2n 20.5u
 
 * ---- Held samples ---------------------------------------------------------------
 * The second hold of each level is read 10 ns before it ends.

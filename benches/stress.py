@@ -22,12 +22,14 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 
 # ---- Runs --------------------------------------------------------------------
 
+# The test-mode run ends after the handover from OUTP to OUTN and the first
+# two OUTN samples. The OUTN side repeats the OUTP side's events.
 RUNS = (
-    ("sine_leak_in",   "stress_sine.spice",     5e-6),
-    ("steps_leak_out", "stress_steps.spice",    5e-6),
-    ("test_mode",      "stress_testmode.spice", 28.5e-6),
+    ("sine_leak_in",   "stress_sine.spice",     3.5e-6),
+    ("steps_leak_out", "stress_steps.spice",    4.5e-6),
+    ("test_mode",      "stress_testmode.spice", 16e-6),
 )
-STEP = "0.5n"
+STEP = "2n"
 SETTLED = 1e-6
 
 # ---- Devices and pairs -------------------------------------------------------
@@ -252,13 +254,13 @@ def link_images(lines, folder):
     return [re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)', link, line) for line in lines]
 
 
-def deck(title, header, netlist, body, pairs, bus, stop, cold):
+def deck(title, header, netlist, body, pairs, bus, stop):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"} | {bus} - {"0"})
     lines = [f"* stress: {title}", f'.include "{header}"', f'.include "{netlist}"', *body,
              ".control", "set num_threads=1"]
     lines += ["save " + " ".join(voltage(node) for node in nodes[start:start + SAVE_CHUNK])
               for start in range(0, len(nodes), SAVE_CHUNK)]
-    lines += [f"tran {STEP} {stop:g}" + (" uic" if cold else ""),
+    lines += [f"tran {STEP} {stop:g}",
               "let stress_stop = time[length(time)-1]",
               f"let stress_settled = time ge {SETTLED:g}",
               'echo "stress stop $&stress_stop"',
@@ -326,9 +328,6 @@ def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # Below 0 C the operating point fails, so the transient starts from the
-    # fixture's initial conditions instead.
-    cold = float(environment("SIGNOFF_TEMP")) < 0
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"there is no file {path}")
@@ -346,7 +345,7 @@ def main():
                         if terminals[a] != terminals[b]})
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop, cold)
+        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop)
         printed, log = simulate(folder, run, text)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -21,4 +21,7 @@ XTNP  OUTN ENNB TEST VDD sg13_lv_pmos w=20u l=0.13u
 * The tie holds the bus at VSS in normal mode, because pad leakage from the I/O
 * supply would otherwise float it above the core devices' rating.
 XTIE  TEST TIE  VSS  VSS sg13_lv_nmos w=2u l=0.13u           $ sinks pad leakage
+
+* ---- Wiring estimates -----------------------------------------------------------
+XWTB  TEST VSS cparasitic c=150f                             $ bus route to the pad, about 1 mm
 .ends testmux

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include fixture.spice
-.include supply.spice
+.include powerup.spice
 .include normal.spice
 
 * ---- Full-scale steps --------------------------------------------------------

@@ -11,10 +11,9 @@
 .include nextstage.spice
 .param tclk = 500n
 
-* ---- Supplies and bias ----------------------------------------------------------
+* ---- I/O supply and converter reference ---------------------------------------
 VIO   IOVDD 0 {vddio}
 EHALF VHALF 0 VDDB 0 0.5                                  $ follows the bench supply in a ramp
-IBIAS VDD   IBIAS 10u
 
 * ---- Clock buffer ---------------------------------------------------------------
 XCLK  CLK    CLKSRC VDDB 0 sg13g2_buf_4
