@@ -48,9 +48,10 @@ CROSSINGS_RUN := build/signoff/agahold_crossings
 .PHONY: crossings
 crossings: $(LAYOUT)
 	@mkdir -p build
+	git rev-parse --short HEAD > build/crossings.commit
 	-/usr/bin/time -f '%U %S' -o build/crossings.cpu $(SIGNOFF) run -j 2 $(CROSSINGS)
 	$(PYTHON) doc/crossings.py --config $(CROSSINGS) --run $(CROSSINGS_RUN) \
-		--cpu build/crossings.cpu --out doc/crossings.md
+		--cpu build/crossings.cpu --commit-file build/crossings.commit --out doc/crossings.md
 
 # ---- Sequencer image for the test-mode benches ---------------------------------
 include rtl/sequencer.mk

@@ -44,34 +44,123 @@ foreach state 0 1 2
 * ---- Settled transient ----------------------------------------------------------
   tran 2n 4.5u
   let last = length(time) - 1
+  let stopped = time[last]
+* A transient that stops at a clock edge is run once more with a 0.5 ns step.
+  if stopped lt 4.49u
+    echo "state $state settling transient stopped at $&stopped s, run again"
+    tran 0.5n 4.5u 0 0.5n
+    let last = length(time) - 1
+    let stopped = time[last]
+  end
+  if stopped lt 4.49u
+    echo "Error: state $state settling transient stopped at $&stopped s"
+    quit 1
+  end
   let settled_gp = v(gp)[last]
   let settled_gn = v(gn)[last]
   let settled_cmctrl = v(cmctrl)[last]
   let settled_outp = v(outp)[last]
   let settled_outn = v(outn)[last]
   let settled_tpad = v(tpad)[last]
+  let settled_cm = (settled_outp + settled_outn)/2
+  let settled_dm = settled_outp - settled_outn
   set tranplot = $curplot
   echo "state $state settled gp $&settled_gp gn $&settled_gn cmctrl $&settled_cmctrl"
   echo "state $state settled outp $&settled_outp outn $&settled_outn"
 
 * ---- Tied operating point -------------------------------------------------------
-* The OTA gain turns a tie error into an output error, so the ties take the
-* vectors themselves (a $& substitution keeps only six digits), and the bench
-* stops if the operating point strays from the transient by more than 2 mV.
-  alter vtgp = settled_gp
-  alter vtgn = settled_gn
-  alter vtcm = settled_cmctrl
+* Leakage moves the floating nodes by microvolts in a hold, and the OTA gain
+* turns that into millivolts at the outputs. The ties therefore start at the
+* settled voltages (the vectors themselves, since a $& substitution keeps six
+* digits) and take Newton steps on CMCTRL and GP - GN until the outputs land on
+* the settled ones. The slopes come from an AC analysis at 1 mHz, where the
+* 1 GH ties carry the whole drive. At -40 C an operating point may fail for
+* one tie and converge for a tie a few microvolts away, so a failed one is
+* tried again with CMCTRL nudged by 2 uV each way, and the steps end once the
+* outputs are within 0.5 mV. The bench stops if an operating point still
+* fails, a tie moves by more than 1 mV or the outputs stay more than 2 mV off.
+  if $state = 2
+    alterparam boosttrack = 1
+    reset
+    option noopiter
+  end
   alter vttp = settled_tpad
   alter rttp = 1
-  op
-  let drift = abs(v(outp) - {$tranplot}.settled_outp)
-  let drift_n = abs(v(outn) - {$tranplot}.settled_outn)
-  if drift_n gt drift
-    let drift = drift_n
+  set tie_cm = 0
+  set tie_dm = 0
+  foreach step 1 2 3 4
+    alter vtgp = {$tranplot}.settled_gp + 0.5*($tie_dm)
+    alter vtgn = {$tranplot}.settled_gn - 0.5*($tie_dm)
+    foreach nudge 0 2e-6 -2e-6
+      alter vtcm = {$tranplot}.settled_cmctrl + ($tie_cm) + ($nudge)
+      op
+      let solved = 0
+      let solved = length(v(outp))
+      if solved gt 0
+        let tie_cm = ($tie_cm) + ($nudge)
+        set tie_cm = "$&tie_cm"
+        break
+      end
+      echo "state $state tied operating point failed, CMCTRL nudged"
+    end
+    if solved lt 1
+      echo "Error: state $state tied operating point failed"
+      quit 1
+    end
+    let err_cm = (v(outp) + v(outn))/2 - {$tranplot}.settled_cm
+    let err_dm = v(outp) - v(outn) - {$tranplot}.settled_dm
+    set err_cm = "$&err_cm"
+    set err_dm = "$&err_dm"
+    let worst = abs(err_cm)
+    if abs(err_dm) gt worst
+      let worst = abs(err_dm)
+    end
+    if worst lt 5e-4 | $step eq 4
+      break
+    end
+    if $step = 1
+      alter vtcm acmag = 1
+      ac lin 1 1m 1m
+      let slope_cc = real(v(outp) + v(outn))/2
+      let slope_dc = real(v(outp) - v(outn))
+      set slope_cc = "$&slope_cc"
+      set slope_dc = "$&slope_dc"
+      alter vtcm acmag = 0
+      alter vtgp acmag = 0.5
+      alter vtgn acmag = -0.5
+      ac lin 1 1m 1m
+      let slope_cd = real(v(outp) + v(outn))/2
+      let slope_dd = real(v(outp) - v(outn))
+      set slope_cd = "$&slope_cd"
+      set slope_dd = "$&slope_dd"
+      alter vtgp acmag = 0
+      alter vtgn acmag = 0
+      echo "state $state tie slopes cm/cmctrl $slope_cc, dm/cmctrl $slope_dc, cm/dm $slope_cd, dm/dm $slope_dd"
+    end
+* GP and GN follow VCMI in track, so only the common mode is corrected there.
+    if abs($slope_dd) lt 0.5
+      let step_cm = -($err_cm)/($slope_cc)
+      let step_dm = 0
+    else
+      let det = ($slope_cc)*($slope_dd) - ($slope_cd)*($slope_dc)
+      let step_cm = -(($err_cm)*($slope_dd) - ($slope_cd)*($err_dm))/det
+      let step_dm = -(($slope_cc)*($err_dm) - ($slope_dc)*($err_cm))/det
+    end
+    let tie_cm = ($tie_cm) + step_cm
+    let tie_dm = ($tie_dm) + step_dm
+    set tie_cm = "$&tie_cm"
+    set tie_dm = "$&tie_dm"
   end
-  echo "state $state operating point outp $&v(outp) outn $&v(outn)"
+  let drift = abs($err_cm) + 0.5*abs($err_dm)
+  let tie_moved = abs($tie_cm) + 0.5*abs($tie_dm)
+  echo "state $state operating point outp $&v(outp) outn $&v(outn) after $step steps"
+  echo "state $state tie correction cmctrl $tie_cm V, gp - gn $tie_dm V"
   if drift gt 2e-3
     echo "Error: state $state operating point is $&drift V from the settled transient"
+    quit 1
+  end
+  if tie_moved gt 1e-3
+    echo "Error: state $state ties moved $&tie_moved V from the settled transient"
     quit 1
   end
   let in_track = v(xdut.p1) gt 0.5*v(vdd)
@@ -137,6 +226,7 @@ end
 if cm_track_deg lt cm_deg
   let cm_deg = cm_track_deg
 end
+echo "Netlist: schematic"
 print load_deg
 print pad_deg
 print cm_hold_deg

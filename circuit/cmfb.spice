@@ -38,4 +38,7 @@ XNTP2  TOPP   P2     VBP    VSS sg13_lv_nmos w=0.5u l=0.13u
 XPTP2  TOPP   P2B    VBP    VDD sg13_lv_pmos w=0.5u l=0.13u
 XNTN2  TOPN   P2     VBP    VSS sg13_lv_nmos w=0.5u l=0.13u
 XPTN2  TOPN   P2B    VBP    VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* ---- Wiring estimates -----------------------------------------------------------
+XWCM   CMCTRL VSS  cparasitic c=50f                            $ route to the OTA source gates
 .ends cmfb

@@ -28,6 +28,16 @@ XMCMN  SRCN  CMCTRL VDD VDD  sg13_lv_pmos w=24u  l=1u   ng=6
 XMPCP  OUTP  VBPC  SRCP VDD  sg13_lv_pmos w=96u  l=1u   ng=16  $ 24 uA at 0.25 uA/um
 XMPCN  OUTN  VBPC  SRCN VDD  sg13_lv_pmos w=96u  l=1u   ng=16
 
+* ---- Output nodes ---------------------------------------------------------------
+* The capacitors sit on the OTA's own outputs, ahead of the flip and next-stage
+* switches, so the noise above the loop crossover integrates on them.
+XCOP   OUTP  VSS   cap_cmim w=31.6u l=31.6u                    $ 1.5 pF, output noise bandwidth
+XCON   OUTN  VSS   cap_cmim w=31.6u l=31.6u
+
+* ---- Wiring estimates -----------------------------------------------------------
+XWFP   FOLDP VSS   cparasitic c=30f                            $ pair drain to the folding node
+XWFN   FOLDN VSS   cparasitic c=30f
+
 * ---- Current bias from IBIAS ----------------------------------------------------
 * Both reference diodes are cascoded like the signal path, so the sinks and
 * sources copy them at their own drain voltages and the CMFB balances with

@@ -12,10 +12,10 @@ XBPN  GN   P1E VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XBPD  GP   P1E GN   VSS sg13_lv_nmos w=2u  l=0.13u           $ equalises the two plates
 
 * ---- Flip switches --------------------------------------------------------------
-XFPN  XP   P2  OUTP VSS sg13_lv_nmos w=2u l=0.13u            $ 0.29 to 0.91 V range, pair needed
-XFPP  XP   P2B OUTP VDD sg13_lv_pmos w=4u l=0.13u
-XFNN  XN   P2  OUTN VSS sg13_lv_nmos w=2u l=0.13u
-XFNP  XN   P2B OUTN VDD sg13_lv_pmos w=4u l=0.13u
+XFPN  XP   P2  OUTP VSS sg13_lv_nmos w=8u l=0.13u            $ 0.29 to 0.91 V range, pair needed
+XFPP  XP   P2B OUTP VDD sg13_lv_pmos w=16u l=0.13u           $ flip pole near 70 MHz at slow, -40 C
+XFNN  XN   P2  OUTN VSS sg13_lv_nmos w=8u l=0.13u
+XFNP  XN   P2B OUTN VDD sg13_lv_pmos w=16u l=0.13u
 
 * ---- Output reset ---------------------------------------------------------------
 XORN  OUTP P1  OUTN VSS sg13_lv_nmos w=2u l=0.13u            $ zero differential at each hold start

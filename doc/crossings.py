@@ -7,6 +7,7 @@ import argparse
 import csv
 import hashlib
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -58,7 +59,7 @@ def git(*arguments):
 def file_state(path, digest, commit):
     committed = git("show", f"{commit}:{path}")
     if committed is None:
-        return "not in the commit"
+        return f"not committed (sha256 {digest[:12]})"
     if hashlib.sha256(committed).hexdigest() == digest:
         return "as committed"
     return f"changed from the commit (sha256 {digest[:12]})"
@@ -87,6 +88,21 @@ def run_errors(folder):
     lines = log.read_text(errors="replace").splitlines()
     return [line.strip() for line in lines
             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line][:3]
+
+
+def logged_figure(folder, name):
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    value = None
+    for line in log.read_text(errors="replace").splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                value = float(parts[1].split()[0])
+            except (IndexError, ValueError):
+                pass
+    return value
 
 
 def elapsed(folder):
@@ -119,7 +135,7 @@ def table(header, rows):
 
 
 # ---- Datasheet ------------------------------------------------------------------
-def write(config_path, run, cpu_path):
+def write(config_path, run, cpu_path, commit):
     config = read_config(config_path)
     corners = config["corner"]
     specs = config["spec"]
@@ -128,7 +144,7 @@ def write(config_path, run, cpu_path):
     values = read_values(run)
     report = read_report(run)
     cpu = read_cpu(cpu_path)
-    commit = (git("rev-parse", "--short", "HEAD") or b"unknown").decode().strip()
+    commit = commit or (git("rev-parse", "--short", "HEAD") or b"unknown").decode().strip()
 
     out = []
     out.append("# agahold corner crossings\n")
@@ -158,14 +174,18 @@ def write(config_path, run, cpu_path):
     out.append("The run that gave every figure below is described in the table below.\n")
     out.append(table(["Item", "Value"],
                      [["Command", f"`signoff run -j 2 {config_path}`"],
-                      ["Commit", commit],
+                      ["Commit at the start of the run", commit],
                       ["Verdict", verdict],
                       ["CPU time, whole run (user + system)", cpu_text]]) + "\n")
     if report:
         out.append(f"The input files had the states below, against commit {commit}.\n")
-        out.append(table(["File", "State"],
-                         [[f"`{path}`", file_state(path, digest, commit)]
-                          for path, digest in sorted(report.get("inputs", {}).items())]) + "\n")
+        inputs = {os.path.normpath(path): digest for path, digest in report.get("inputs", {}).items()}
+        states = [[f"`{path}`", file_state(path, digest, commit)] for path, digest in sorted(inputs.items())]
+        if config_path not in inputs:
+            digest = hashlib.sha256((ROOT / config_path).read_bytes()).hexdigest()
+            states.append([f"`{config_path}`", file_state(config_path, digest, commit)
+                           + ", read when this file was written"])
+        out.append(table(["File", "State"], states) + "\n")
 
     out.append("## 4. Netlists\n")
     out.append("Blocks with a layout are simulated from their extracted layout (capacitance only), and the "
@@ -187,7 +207,10 @@ def write(config_path, run, cpu_path):
 
     out.append("## 5. Results\n")
     out.append("Each row's figure at each crossing is given in the table below. A figure outside the row's "
-               "limit is marked missed, and a run that gave no figure is marked so.\n")
+               "limit is marked missed, and a run that gave no figure is marked so. Where another corner's "
+               "run failed, signoff keeps none of the row's figures, and the figure of a run whose log holds "
+               "no error is read from that log and marked (log). The status is the run's verdict on the "
+               "row.\n")
     header = ["Row", "Figure", "Limit"] + [c["name"] for c in corners] + ["Status"]
     rows, failures = [], []
     items = {}
@@ -199,14 +222,23 @@ def write(config_path, run, cpu_path):
         cellsrow = [spec["name"], f"`{spec['figure']}`", limit_text(spec)]
         for corner in corners:
             record = (values or {}).get((spec["name"], corner["name"]))
-            if record is None or record["value"] == "":
-                errors = run_errors(run_folder(run, bench, corner["name"]))
+            folder = run_folder(run, bench, corner["name"])
+            mark = ""
+            if record is not None and record["value"] != "":
+                value = float(record["value"])
+            else:
+                errors = run_errors(folder)
+                value = None if errors else logged_figure(folder, spec["figure"].split(".", 1)[1])
+                mark = " (log)"
+            if value is None:
+                reason = "; ".join(run_errors(folder)) if (folder / "run.log").exists() else ""
+                if not reason:
+                    item = items.get(spec["name"])
+                    reason = item["text"] if item else "the bench did not run"
                 cellsrow.append("no value")
-                failures.append([spec["name"], corner["name"], "no value",
-                                 "; ".join(errors) or "no error line in the log"])
+                failures.append([spec["name"], corner["name"], "no value", reason])
                 continue
-            value = float(record["value"])
-            text = f"{value:.4g}"
+            text = f"{value:.4g}{mark}"
             if not meets(spec, value):
                 text += " (missed)"
                 failures.append([spec["name"], corner["name"], f"{value:.4g}", f"limit {limit_text(spec)}"])
@@ -248,11 +280,16 @@ def main():
     parser.add_argument("--config", required=True)
     parser.add_argument("--run", required=True)
     parser.add_argument("--cpu")
+    parser.add_argument("--commit-file")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
     run = (ROOT / arguments.run).resolve()
-    text, complete = write(arguments.config, run, pathlib.Path(arguments.cpu) if arguments.cpu else None)
+    commit = None
+    if arguments.commit_file and (ROOT / arguments.commit_file).exists():
+        commit = (ROOT / arguments.commit_file).read_text().strip() or None
+    cpu = ROOT / arguments.cpu if arguments.cpu else None
+    text, complete = write(arguments.config, run, cpu, commit)
     (ROOT / arguments.out).write_text(text)
     if not complete:
         print(f"crossings: no spec/values.csv in {arguments.run}", file=sys.stderr)

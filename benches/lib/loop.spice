@@ -8,7 +8,7 @@
 * operating point and the transient unchanged.
 
 .include surround.spice
-.include supply.spice
+.include powerup.spice
 .include openloop.spice
 
 .param clkend = 0
@@ -46,14 +46,15 @@ IIN   0      OUTN dc 0 ac 0
 * ---- Ties of the floating nodes -------------------------------------------------
 * GP, GN and CMCTRL have no DC path in hold. The 1 GH inductors fix their
 * operating point at the tie voltages and are open above 1 kHz, and they add no
-* noise. The tie sources start at estimates and are set to the settled
-* transient voltages before each operating point.
+* noise. The tie sources ramp with the supply, so the inductors carry no
+* current from the zero-supply start, and are set to the settled transient
+* voltages before each operating point.
 LTGP  GP     TGP   1G
 LTGN  GN     TGN   1G
 LTCM  CMCTRL TCM   1G
-VTGP  TGP    0     {vdd/4}
-VTGN  TGN    0     {vdd/4}
-VTCM  TCM    0     {0.62*vdd}
+VTGP  TGP    0     dc {vdd/4}      pwl(0 0 {tramp} {vdd/4})      ac 0
+VTGN  TGN    0     dc {vdd/4}      pwl(0 0 {tramp} {vdd/4})      ac 0
+VTCM  TCM    0     dc {0.62*vdd}   pwl(0 0 {tramp} {0.62*vdd})   ac 0
 
 * ---- Tie of the tester node ----------------------------------------------------
 * In a hold the tester capacitance supplies the pad leakage, but in an operating
@@ -62,3 +63,13 @@ VTCM  TCM    0     {0.62*vdd}
 RTTP  TPAD   TTPR  1e15
 LTTP  TTPR   TTP   1G
 VTTP  TTP    0     0
+
+* ---- Start of the boost node ----------------------------------------------------
+* In track each boost capacitor floats between the input and the switch gate,
+* so its top plate gets a start. The settling transient always starts in hold,
+* where the start is VDD, and the bench raises boosttrack for the tied
+* operating point of track (about 0.6 V + 0.9 VDD). Starts on the gate and the
+* bottom plate as well let that operating point converge at -40 C, but made the
+* typical transient stop at the first track edge, so they are left out.
+.param boosttrack = 0
+.nodeset v(xdut.xbsp.top)={vdd + boosttrack*(0.6 - 0.1*vdd)} v(xdut.xbsn.top)={vdd + boosttrack*(0.6 - 0.1*vdd)}

@@ -110,3 +110,66 @@ millivolts; the ties now take the vectors directly.
   40 MHz crossover, below the 60 degree row, because the OTA's gain-bandwidth rises at cold while its second
   pole does not. More load or less input-pair current at cold is the planned fix.
 
+## 13. Floating stack nodes in the logic gates
+
+Reordering the inputs of the NAND and NOR gates so that the toggling input sits next to the output did not
+cure the overstress of XMPB in the clock generator's XTR. FREEZE changes only while CLK is low, when the
+CLKB device of XTR is off, so the stack node floats at the FREEZE edge whichever input is next to the output,
+and the edge kicks it beyond the rail (1.4465 V at typ_1p20V_25C, `signoff sim` of stress on commit 742642d).
+Each two-input gate now has a minimum keeper (XMK) that ties its stack node to the rail whenever the stacked
+device next to that rail is off, so the node never floats. The keeper does not change the gate's function.
+
+## 14. Protection device at the hold start
+
+XMOFF was as wide as the protection device XMPR, so at the start of the hold it pulled MID to VSS while the
+boosted gate was still near VDD + VIN, and XMPR saw 1.60 V in a bench of the switch alone at fast_1p32V_85C.
+XMPR is now twice as wide and XMOFF is a minimum device, so the bottom plate's fall through the boost
+capacitor carries the gate down first and the gate then follows MID. The gate still falls below 0.3 V within
+0.6 ns of P1B at slow_1p08V_m40C, before p2 rises.
+
+## 15. Bottom plate below VSS at the track start
+
+When the switch gate charges from the boost capacitor at the start of a track, the capacitor's bottom plate
+floats for about 0.1 ns between the release by XMBOT and the turn-on of XMIN, and it dips 80 mV below VSS.
+With P1 already at 1.32 V, XMPS and XMPU then saw 1.40 V at fast_1p32V_85C. P1 now rises in about 0.5 ns
+(a 0.5 µm PMOS in its driver, while its fall stays fast), so the dip is over before P1 reaches VDD, and the
+worst device of the switch alone fell to 1.35 V.
+
+## 16. Operating point at full supply
+
+The benches started from an operating point at full supply with start values on GP, GN and CMCTRL, and from
+uic below 0 °C. The operating point fell back to ngspice's transient method at some corners, so figures
+rested on an unplanned start. Every transient bench now starts from the operating point at zero supply
+(benches/lib/powerup.spice), which has one solution at every corner, and ramps VDD, the bench supply and
+IBIAS in 200 ns. At slow_1p08V_m40C the function bench gave 1.93 mV from this start, against 1.67 mV from uic
+on the first cut.
+
+## 17. Simulation time
+
+The whole circuit costs 11 to 20 CPU-seconds a simulated microsecond on this machine with every core busy,
+so the first cut's benches could not fit the CI budget once the layouts were extracted. Against reltol =
+1e-4, reltol = 1e-3 moved every held sample of the function bench by under 5 µV (typ_1p20V_25C and
+slow_1p08V_m40C) and the SFDR at typ_1p20V_25C from 93.17 to 93.35 dB, and it halved the CPU time, so the
+configuration uses it. KLU gave no gain. The stress bench on a 2 ns step gave the same worst device and value
+within 0.3 mV as on a 0.5 ns step at fast_1p32V_85C, in 0.65 of the time.
+
+## 18. Output noise integrated on 0.5 pF
+
+Above the loop crossover each OTA output carried only its wiring and the CMFB sensing capacitor, because the
+converter's capacitor sits behind a switch. A 1.5 pF cap_cmim on each OTA output, ahead of every switch, took
+the OTA's share of the noise at typ_1p20V_25C from 212 to 125 µV. The larger flip switches of note 19 took it
+to 112 µV, because the flip PMOS noise (about 50 µV) dropped out.
+
+## 19. Phase margin at slow and cold
+
+At 1.08 V and −40 °C the 2/4 µm flip transmission gate is weak at the 0.55 V common mode, and its resistance
+with Cs in series with Cp put a pole near 15 to 20 MHz. The output capacitors alone moved the load margin
+only from 39.5 to 44.9 degrees. With 8/16 µm flip switches it was 70.7 degrees at a 31.8 MHz crossover.
+
+## 20. Tie mismatch at slow and cold
+
+The 3.7 mV by which the tied operating point missed the settled transient at slow_1p08V_m40C was not
+rounding. The floating nodes drift by microvolts in the hold, and the OTA's gain turns that into millivolts.
+The pm and noise benches now take Newton steps on CMCTRL and GP − GN, with slopes from a 1 mHz AC run, until
+the tied outputs land on the settled ones (−14 µV on CMCTRL at −40 °C), and they stop if a tie moves by more
+than 1 mV or the outputs stay more than 2 mV off.
