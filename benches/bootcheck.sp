@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include lib/fixture.spice
-.include lib/supply.spice
+.include lib/powerup.spice
 .include lib/testmode.spice
 
 * ---- Inputs and starts --------------------------------------------------------------
@@ -19,14 +19,8 @@ VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0
 
 .control
 set num_threads=1
-echo "Netlist: schematic"
 save v(test) v(freeze) v(vdd)
-* A run below 0 C starts with uic, since its operating point fails.
-if $temp lt 0
-  tran 0.5n 55u uic
-else
-  tran 0.5n 55u
-end
+tran 2n 55u
 
 * ---- Bus readings ------------------------------------------------------------------
 * FREEZE rises eight times: for each output of each sequence, first on the
@@ -34,7 +28,9 @@ end
 * 3.9 us into each of these holds, where it has settled. The sequencer drops
 * the select at 4.0 us after a short-track hold, so a later reading sees the
 * bus tie.
-let half = 0.5*v(vdd)[0]
+* The supply ramps from 0 V, so half supply is taken after the ramp.
+meas tran supply find v(vdd) at=1u
+let half = 0.5*supply
 let reading = vector(8)
 let edge = 1
 while edge <= 8
@@ -56,8 +52,9 @@ let bootstrap_error_mv = bootstrap_p_mv
 if abs(bootstrap_n_mv) gt abs(bootstrap_error_mv)
   let bootstrap_error_mv = bootstrap_n_mv
 end
-* The threshold clears the healthy errors of all four corners (1.21 mV at most,
-* fast_1p32V_85C) by 1.8 mV.
+* The threshold was set on the first-cut clock generator, whose window was about
+* ten input-path time constants, from its healthy errors (1.21 mV at most, at
+* fast_1p32V_85C). It must be set again for a shorter window.
 let threshold_mv = 3.0
 let margin_mv = threshold_mv - abs(bootstrap_error_mv)
 print bootstrap_p_mv

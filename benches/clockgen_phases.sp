@@ -27,9 +27,9 @@ XLP1P  VDD P1   VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XLQ1N  0   P1B  0   0   sg13_lv_nmos w=4.6u l=0.13u
 XLQ1P  VDD P1B  VDD VDD sg13_lv_pmos w=6u   l=0.13u
 XLP1E  0   P1E  0   0   sg13_lv_nmos w=22u  l=0.13u      $ bottom-plate switches
-XLP2N  0   P2   0   0   sg13_lv_nmos w=8u   l=0.13u      $ flip, CMFB, test multiplexer
+XLP2N  0   P2   0   0   sg13_lv_nmos w=20u  l=0.13u      $ flip, CMFB, test multiplexer
 XLP2P  VDD P2   VDD VDD sg13_lv_pmos w=2u   l=0.13u
-XLQ2P  VDD P2B  VDD VDD sg13_lv_pmos w=10u  l=0.13u
+XLQ2P  VDD P2B  VDD VDD sg13_lv_pmos w=34u  l=0.13u
 XLP0N  0   P0   0   0   sg13_lv_nmos w=2u   l=0.13u      $ plate reset
 XLQ0P  VDD P0B  VDD VDD sg13_lv_pmos w=4u   l=0.13u
 

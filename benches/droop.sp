@@ -21,7 +21,9 @@ tran 2n 23.5u
 * The first and third FREEZE pulses extend the ordinary samples of OUTP and
 * OUTN. Each hold starts on the CLK fall that raises FREEZE, and the window runs
 * from 2.2 us to 4.2 us into it.
-let half = 0.5*v(vdd)[0]
+* The supply ramps from 0 V, so half supply is taken after the ramp.
+meas tran supply find v(vdd) at=1u
+let half = 0.5*supply
 meas tran holdp when v(freeze)=$&half rise=1
 meas tran holdn when v(freeze)=$&half rise=3
 let openp = holdp + 2.2e-6

@@ -13,7 +13,7 @@ XTRE  VDD VSS TR     DONEB  TREB   gate_nand2                $ ends early once t
 
 * ---- Non-overlap core -----------------------------------------------------------
 XNE   VDD VSS TREB   P2D    P1EI   gate_nor2                 $ p1e waits for p2 to fall
-XDE   VDD VSS P1EI   P1ED   gate_delay rlen=10u cside=7.4u   $ p1 falls 0.6 ns after p1e
+XDE   VDD VSS P1EI   P1ED   gate_delay rlen=10u cside=9u     $ p1 falls 0.7 ns after p1e
 XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2
 XI1   VDD VSS P1IB   P1I    gate_inv
 XD1   VDD VSS P1I    P1D    gate_delay rlen=10u cside=7.9u   $ 1.1 ns gap before p2
@@ -56,4 +56,26 @@ XB21  VDD VSS P2I    P2B    gate_inv wn=2u wp=4u
 XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, test bus and CMFB
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=2u
 XB02  VDD VSS P0     P0B    gate_inv wn=1u wp=2u
+* ---- Edge-rate loads ------------------------------------------------------------
+* These nodes drive little, so the Miller kick of their drivers' input edges
+* carried them 50 to 120 mV beyond the rails at fast_1p32V_85C. A small
+* cap_cmim on each halves the kick.
+XKTR  TR     VSS cap_cmim w=4u l=4u                          $ 24 fF
+XKTRB TRB    VSS cap_cmim w=4u l=4u
+XKTE  TREB   VSS cap_cmim w=4u l=4u
+XKCB  CLKB   VSS cap_cmim w=4u l=4u
+XKD1  P1D    VSS cap_cmim w=4u l=4u
+XKD2  P2D    VSS cap_cmim w=4u l=4u
+XKDL  P1DL   VSS cap_cmim w=4u l=4u
+XKSN  SELNB  VSS cap_cmim w=4u l=4u
+
+* ---- Wiring estimates -----------------------------------------------------------
+XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core
+XWP1B P1B  VSS cparasitic c=40f
+XWE   P1E  VSS cparasitic c=40f
+XWEB  P1EB VSS cparasitic c=40f
+XWP2  P2   VSS cparasitic c=40f
+XWP2B P2B  VSS cparasitic c=40f
+XWP0  P0   VSS cparasitic c=40f
+XWP0B P0B  VSS cparasitic c=40f
 .ends clockgen
