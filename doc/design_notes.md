@@ -173,3 +173,38 @@ rounding. The floating nodes drift by microvolts in the hold, and the OTA's gain
 The pm and noise benches now take Newton steps on CMCTRL and GP − GN, with slopes from a 1 mHz AC run, until
 the tied outputs land on the settled ones (−14 µV on CMCTRL at −40 °C), and they stop if a tie moves by more
 than 1 mV or the outputs stay more than 2 mV off.
+
+## 21. Overshoot of the clock logic at the fast corner
+
+After notes 13 to 15 the stress figure at fast_1p32V_85C was 1.462 V (`signoff sim` of stress on commit
+779de2e, schematic switch). A bench of the clock generator alone at that corner showed why: inputs with
+sharp edges kick lightly loaded gate outputs 50 to 120 mV beyond the rails through their drivers' gate-drain
+capacitance (TRB, TR, P1DL, P2D, SELNB, P1D), and the FREEZE input, held by a minimum bench buffer, is kicked
+115 mV below VSS by the gates it drives. Doubling the gate length of the logic made the kicks larger, because
+the outputs answered more slowly. A 24 fF cap_cmim on each of the eight worst nodes halved their kicks in
+that bench, but in the full run on commit a87adae the worst device moved to XMNA of XTR, between FREEZE and
+TR, at 1.4695 V, and the extracted bootstrapped switch reached 1.427 V. The stress row stays open at the fast
+corner, where 1.37 V leaves 50 mV above the supply.
+
+## 22. Short-track replica
+
+The first-cut replica is an NMOS follower with its gate at VDD charging 0.1 pF to an inverter threshold. At
+1.08 V it nearly cuts off before VDD/2, so the window is 7.0 ns at typ_1p20V_25C and 124.7 ns at
+slow_1p08V_m40C, 10 to 170 input-path time constants. A pull-down replica that discharges a precharged
+cap_cmim was tried next. Timed by its current it over-tracked the supply (4.0 time constants at fast, 6.1 at
+slow and cold), and with an rppd in series it gave 4.4 to 4.9 time constants in a reduced deck of the input
+path. The input-path time constant also holds the bottom-plate switch (about 150 Ω) and the 50 Ω source, so
+a half-value boost capacitor raised it by only 7 to 13 %, and the residue by 1.3 times at fast and 2 times at
+slow and cold. The residue further depends on the step left at the end of the stretched p0, 48 mV at slow and
+cold and 120 mV at fast, so in that deck the weak part at slow and cold (0.96 mV) read below the healthy part
+at fast (1.28 mV). In the whole circuit the same replica gave healthy errors of 37 mV at typ_1p20V_25C, which
+are not explained yet, so the first-cut replica stays. A shorter stretched p0 or a weaker plate reset in
+short mode are the next steps.
+
+## 23. Clock gaps over the corners
+
+The clock phase rows were added with the corner crossings. The p1 to p2 gap runs from 1.16 ns (fast) to
+3.64 ns (slow_1p08V_m40C) and p0 from 1.84 to 3.20 ns, against 1 to 2 ns and 2 to 3 ns, because the gate
+delays around the small RC cells vary about three times over the corners. The phase-line wire loads moved
+the lead of p1e to 0.43 ns at typ_1p20V_25C, and a larger capacitor in its delay cell (9 µm side) restored
+0.51 to 0.75 ns at every corner.
