@@ -117,3 +117,93 @@ schematic, and each one that held is covered by a bench of the project's own con
      - Fixed in the pm bench. The case held, with margin left at typ_1p20V_25C, slow_1p08V_85C and
        fast_1p32V_85C (71.9 to 75.1 degrees). The slow cold corner is not measured yet and stands in
        signoff/pending.
+
+3. Review of the first cut
+--------------------------
+
+The first circuit (commit 1ea30ab) was reviewed by reading its netlists, benches and run logs and by a whole
+sign-off run, and the plan for the drawn core was read against it. Each finding is listed below with the run
+before, the fix and the run after. Run C is ``make test`` on commit a87adae, in which bootswitch and holdcap
+are simulated from their extracted layouts and every other block from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 24 28
+
+   * - No.
+     - Case
+     - Run before
+     - Fix
+     - Run after
+   * - 9
+     - The bootstrap screen passed a part whose boost capacitors were both halved.
+     - Copy with XCB at 14.14 µm square, typ_1p20V_25C: errors −1.11 and 0.05 mV, margin 1.89 mV, as for the
+       healthy part. The window is 7.0 ns at typ and 124.7 ns at slow_1p08V_m40C (clockgen_phases, run C).
+     - Two short-window replicas were tried (design note 22). Neither was adopted: in a reduced deck the
+       weak part at slow and cold read below the healthy part at fast, and in the whole circuit the second gave
+       37 mV healthy errors.
+     - Not fixed. Healthy margins 2.03 to 2.67 mV in run C. The weak boost patch (schematic and layout) is
+       written and not an entry yet; the N-side-only case was not run. Both stand in signoff/pending.
+   * - 10
+     - The output noise integrated far above the loop crossover on 0.5 pF.
+     - 223.9 µV at typ_1p20V_25C (first cut).
+     - 1.5 pF cap_cmim on each OTA output and 8/16 µm flip switches; the bench prints the five largest
+       contributions.
+     - 131.75 µV (OTA 110.6 µV, sampled 71.6 µV) in run C.
+   * - 11
+     - Floating stack nodes and the protection device exceeded the device rating.
+     - 1.437 V at typ_1p20V_25C and 1.538 V at fast_1p32V_85C (first cut).
+     - Stack-node keepers, XMPR 4 µm with XMOFF 0.3 µm, a slow P1 rise, edge-rate loads on eight clock nodes
+       (design notes 13 to 15 and 21). Power-up is left out of the figure and printed beside it.
+     - Met at typ, ss cold and ss hot (1.340, 1.264, 1.198 V); 1.4695 V at fast_1p32V_85C, open, run C.
+   * - 12
+     - Benches rested on ngspice's transient fallback; droop_mismatch sample 7 and pm at slow and cold gave
+       no value.
+     - signoff noted the fallback for function, sfdr, settling and power (first cut).
+     - Every transient starts from the operating point at zero supply and ramps the supplies, the bias and the
+       tie sources in 200 ns (benches/lib/powerup.spice).
+     - No fallback is noted in run C; all eight droop samples and pm at slow_1p08V_m40C give values.
+   * - 13
+     - The output stage compresses at slow and hot, and the OTA's DC gain is 47 to 52 dB against 66 dB.
+     - SFDR 77.4 dB at slow_1p08V_85C (first cut); copy at ff, 1.08 V, 85 °C, wcs passives: 74.9 dB.
+     - The gain budget is not restored. The rows hold without it.
+     - SFDR 76.94 dB at slow_1p08V_85C on the extracted switch and array (run C); the same copy crossing gave
+       73.55 dB on the schematic, above the 66 dB row and below the 74 dB stretch row.
+   * - 14
+     - CI would not fit a 2-core machine.
+     - 179 CPU-minutes on the first cut's machine; 748 s for one sfdr run of the first cut on this machine.
+     - reltol 1e-3, a 2 ns step for stress and droop, a shorter stress and offset run.
+     - 258 CPU-minutes and 35.5 minutes on 8 cores in run C. Open (signoff/pending, ci-budget).
+   * - 15
+     - The weak-boost fault could not reach the drawn switch.
+     - The planned fault patched the schematic only.
+     - tests/faults/weak_boost.patch halves BOOST_SIDE in layout/draw.py and XCB in the schematic, so LVS
+       still matches; its entry will rebuild the GDS.
+     - A copy with both hunks passed DRC and LVS. The entry waits for a screen that catches it (finding 9).
+   * - 16
+     - One threshold may not fail a weak part at the fast corner.
+     - Analysis only.
+     - The tester runs the check at 1.08 V.
+     - Not reached, since finding 9 is open.
+   * - 17
+     - A model fault that the fit absorbs cannot fail the model row.
+     - Analysis only.
+     - The model fault will fail a row that holds a fitted parameter to its budget.
+     - Not built yet; the model comes with the sequencer's sign-off.
+   * - 18
+     - Rule-margin rows with nothing to measure.
+     - Analysis only.
+     - layout/rule_margins.py prints the shapes checked; rows stand only where shapes were checked, and
+       TopMetal2 is exercised in tests/test_rule_margins.py. The layout fault ties XMCH's n-well to VDD.
+     - Rows on LU.b, Metal1 and Metal2 to 5 for bootswitch and Metal2 to 5 for holdcap, all met; the fault
+       tests/faults/nwell_to_vdd.patch fails lvs in ``signoff run signoff/bootswitch.toml``.
+   * - 19
+     - Blocks that stay schematic carried no wire loads.
+     - None on the phase lines, the folding nodes, CMCTRL or the test bus.
+     - 40 fF on each phase line, 30 fF on each folding node, 50 fF on CMCTRL, 150 fF on the test bus; junction
+       areas from the kit's own computation.
+     - Run C.
+
+A copy with a 1 nA current source from GP to VSS gave a tester droop of 1.11 mV at fast_1p32V_85C on the
+schematic (``signoff sim`` of droop on commit a87adae), against 0.0047 mV for the healthy part in run C, so
+the droop screen catches a leaking plate.

@@ -38,16 +38,38 @@ The blocks are hand-written SPICE, one block a file, listed in the table below.
 
 | Block | File | Contents |
 |---|---|---|
-| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.6 pF boost capacitor, protection device |
-| holdcap | circuit/holdcap.spice | 2 × 2 pF of 0.25 pF cap_cmim units, common-centroid, dummy ring |
-| switches | circuit/switches.spice | Bottom-plate, flip, output-reset and plate-reset switches |
+| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.6 pF boost capacitor, protection device; drawn |
+| holdcap | circuit/holdcap.spice | 2 × 2 pF of 0.25 pF cap_cmim units, common-centroid, dummy ring; drawn |
+| switches | circuit/switches.spice | Bottom-plate, flip (8/16 µm), output-reset and plate-reset switches |
 | clockgen | circuit/clockgen.spice | Non-overlap phases p1, p1e, p2, p0 and the short-track replica |
-| ota | circuit/ota.spice | Folded-cascode OTA with PMOS inputs and its bias from IBIAS |
+| gates | circuit/gates.spice | Inverter, NAND and NOR with stack-node keepers, and the RC delay cell |
+| ota | circuit/ota.spice | Folded-cascode OTA with PMOS inputs, 1.5 pF on each output, bias from IBIAS |
 | cmfb | circuit/cmfb.spice | Switched-capacitor CMFB to a VDD/2 rppd divider |
 | refs | circuit/refs.spice | VCMI = VDD/4 from an rppd divider |
 | testmux | circuit/testmux.spice | Hold-only transmission gates to TEST and the bus tie to VSS |
 | agahold | circuit/agahold.spice | Top level, instances only |
 | sequencer | rtl/sequencer.sv | Test sequencer, first cut |
+
+### 1.1 Drawn blocks
+
+The bootstrapped switch and the hold capacitor array are drawn from the kit's PCells by layout/draw.py, which
+`make layout` runs into build/gds. The switch is one side's cell, with the n-well of the boost PMOS on the
+boost capacitor's top plate and substrate ties beside the NMOS row. The array is the 4 × 4 common-centroid
+core of circuit/holdcap.spice inside its ring of 20 dummies, with GP and GN routed alike. Each has its own
+configuration of kind analog (signoff/bootswitch.toml, signoff/holdcap.toml), and every bench of
+signoff/agahold.toml simulates both from their extracted layouts. The figures of the drawn blocks alone are
+given below, from `signoff run` of each configuration on commit a87adae.
+
+| Block | Area | DRC, LVS | Own row | LU.b margin | Metal1 margin | Metal2 to 5 margin |
+|---|---|---|---|---|---|---|
+| bootswitch | 1478 µm² | clean, match | Ron 84.9 to 137.7 Ω (≤ 150 Ω) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
+| holdcap | 18875 µm² | clean, match | P/N ratio 1.00031 to 1.00037 | no N+ area | no wide line | 1.40 µm |
+
+Neither cell uses TopMetal2, so layout/rule_margins.py checks that rule only in its own tests. The layouts are
+shown below.
+
+![Bootstrapped switch](doc/bootswitch.png)
+![Hold capacitors](doc/holdcap.png)
 
 ## 2. Ports
 
@@ -65,60 +87,95 @@ The top-level ports are listed below. Digital inputs are VDD-domain levels.
 
 ## 3. Results
 
-Every figure below comes from the schematic (circuit/*.spice, with estimated wire loads), and none from a
-drawn or extracted layout. Run A is `signoff run signoff/agahold.toml` on commit 157a6f7. Run B is `signoff sim
-signoff/agahold.toml pm --samples 0` on commit 820f921, which sets gmin stepping again after each reset of the
-pm deck. The bootcheck margins are those of run A recomputed with the 3.0 mV threshold of the current deck. The
-table gives each row's figure at the four corners, typ_1p20V_25C (typ), slow_1p08V_m40C (ss cold),
-slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
+Run C is `make test` (the pytest cases, then `signoff run signoff/agahold.toml`) on commit a87adae. In every
+figure of run C the bootswitch and holdcap blocks come from their extracted layouts and all other blocks from
+the schematic (circuit/*.spice, with estimated wire loads). The table gives each row's figure at
+typ_1p20V_25C (typ), slow_1p08V_m40C (ss cold), slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
 
-| Row | Limit | typ | ss cold | ss hot | ff hot | Status | Run |
-|---|---|---|---|---|---|---|---|
-| function_typ | ≤ 5 mV | 2.09 | | | | met | A |
-| function | ≤ 5 mV | 2.09 | 1.67 | 2.87 | 2.49 | met | A |
-| startup | ≤ 5 mV | 1.89 | 1.67 | 2.73 | 2.24 | met | A |
-| sfdr | ≥ 66 dB | 95.96 | 96.63 | 77.43 | 92.15 | met | A |
-| sfdr_mismatch (8 samples) | ≥ 66 dB | 95.04 worst | | | | met | A |
-| sfdr_stretch | ≥ 74 dB | 95.96 | 96.63 | 77.43 | 92.15 | stretch, met | A |
-| noise | ≤ 150 µV | 223.9 | | | | pending | A |
-| settling | ≤ 0.25 mV | | 0.0011 | 0.0158 | | met | A |
-| droop | ≤ 1 mV | | | | 0.0038 | met | A |
-| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0055 worst of 7 | pending | A |
-| pm_load | ≥ 60° | 95.4 | not measured | 102.3 | 88.9 | pending | B |
-| pm_pad | ≥ 45° | 108.8 | not measured | 115.3 | 103.7 | pending | B |
-| pm_cm | ≥ 45° | 71.9 | not measured | 74.0 | 75.1 | pending | B |
-| stress | ≤ 1.37 V | 1.437 | 1.878 | 1.344 | 1.538 | pending | A |
-| power | ≤ 0.8 mW | 0.153 | | | | met | A |
-| bootcheck margin | ≥ 0 mV | 1.89 | 2.21 | 2.05 | 1.79 | met | A |
-| offset (30 samples) | σ ≤ 2 mV | 1.81 | | | | stretch, met | A |
-| model | ≤ 1 mV | | | | | not built | |
-| sequencer rows | | | | | | not built | |
+| Row | Limit | typ | ss cold | ss hot | ff hot | Status |
+|---|---|---|---|---|---|---|
+| function_typ | ≤ 5 mV | 1.95 | | | | met |
+| function | ≤ 5 mV | 1.95 | 1.94 | 3.00 | 2.66 | met |
+| startup | ≤ 5 mV | 1.93 | 1.94 | 3.00 | 2.58 | met |
+| sfdr | ≥ 66 dB | 93.48 | 94.92 | 76.94 | 89.63 | met |
+| sfdr_mismatch (8 samples) | ≥ 66 dB | 92.56 worst | | | | met |
+| sfdr_stretch | ≥ 74 dB | 93.48 | 94.92 | 76.94 | 89.63 | stretch, met |
+| noise | ≤ 150 µV | 131.75 | | | | met |
+| settling | ≤ 0.25 mV | | 0.0018 | 0.0070 | | met |
+| droop | ≤ 1 mV | | | | 0.0047 | met |
+| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0077 worst | met |
+| pm_load | ≥ 60° | 91.9 | 77.1 | 98.1 | 88.7 | met |
+| pm_pad | ≥ 45° | 105.4 | 89.6 | 110.9 | 102.0 | met |
+| pm_cm | ≥ 45° | 80.4 | 82.1 | 78.6 | 81.4 | met |
+| stress | ≤ 1.37 V | 1.340 | 1.264 | 1.198 | 1.470 | open at ff hot |
+| power | ≤ 0.8 mW | 0.155 | | | | met |
+| bootcheck margin | ≥ 0 mV | 2.67 | 2.61 | 2.56 | 2.03 | met, screen open |
+| offset (30 samples) | σ ≤ 2 mV | 1.62 | | | | stretch, met |
+| p1e_lead | 0.5 to 1 ns | 0.61 | 0.75 | 0.74 | 0.51 | met |
+| nonoverlap | 1 to 2 ns | 1.75 | 3.64 | 3.39 | 1.16 | open at ss |
+| p1e_after_p2 | ≥ 0 ns | 1.15 | 1.86 | 1.75 | 0.85 | met |
+| p1_after_p2 | ≥ 0 ns | 1.44 | 2.34 | 2.25 | 1.04 | met |
+| p0_length | 2 to 3 ns | 2.39 | 3.20 | 3.14 | 1.84 | open |
+| short_window | 0.5 to 2 ns | 6.99 | 124.7 | 23.8 | 2.15 | open |
+| model | ≤ 1 mV | | | | | not built |
+| sequencer rows | | | | | | not built |
 
-The reasons for every pending row stand in signoff/pending, which `make test` prints. The slow cold corner
-starts its transients with uic, so its stress figure includes the power-up. The plots below come from run A
-(pm from run B) and are made by doc/plots.py: the held error over the input staircase at each corner, the
-spectrum of the 64-sample record at typ, and the loop gains at typ.
+The bootcheck row is met by every healthy part, but its short window is still the first cut's, which cannot
+tell a half-value boost capacitor from a healthy one, so the planted weak boost capacitor is written
+(tests/faults/weak_boost.patch) and not yet an entry. The noise figure is an estimate from .noise of the held
+state plus 2kT/(β·Cs), as ngspice has no periodic noise analysis. The reasons for every open row stand in
+signoff/pending, which `make test` prints, and the design failures met on the way in doc/design_notes.md.
+
+Two runs outside CI are recorded as well. A copy with a 1 nA current source from GP to VSS gave a tester droop
+of 1.11 mV at fast_1p32V_85C (`signoff sim` of droop with `--schematic` on commit a87adae), so the droop
+screen catches a leaking plate. The corner crossings are recorded in doc/crossings.md by `make crossings`.
+
+The plots below come from the first cut's run on commit 157a6f7 and are made by doc/plots.py: the held error
+over the input staircase at each corner, the spectrum of the 64-sample record at typ, and the loop gains at
+typ. They are not redrawn from run C.
 
 ![Held error](doc/function.png)
 ![Spectrum](doc/spectrum.png)
 ![Loop gains](doc/loopgain.png)
 
-Run A took 25 minutes on 8 cores. One sfdr run (36 µs of transient) took 240 s at typ_1p20V_25C, 241 s at
-slow_1p08V_m40C, 237 s at slow_1p08V_85C and 240 s at fast_1p32V_85C, with the other seven cores busy. The
-longest runs are bootcheck (55 µs in test mode, 621 to 658 s) and stress (428 to 465 s).
+### 3.1 Simulation time
+
+Run C took 35.5 minutes and 258 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes aimed
+at, so a machine with 2 cores would need over two hours. The CPU time of each bench in run C is given below,
+summed over its runs with every core busy.
+
+| Bench | Runs | CPU-minutes | Per run (s) |
+|---|---|---|---|
+| sfdr | 12 | 92.9 | 465 |
+| droop | 9 | 45.3 | 302 |
+| bootcheck | 4 | 43.4 | 650 |
+| stress | 4 | 20.2 | 303 |
+| offset | 30 | 16.1 | 32 |
+| startup | 4 | 15.6 | 233 |
+| pm | 4 | 13.0 | 195 |
+| function | 4 | 9.2 | 137 |
+| settling | 2 | 3.6 | 109 |
+| power | 1 | 2.5 | 150 |
+| clockgen_phases | 4 | 1.6 | 24 |
+| noise | 1 | 1.1 | 67 |
+| bootswitch and holdcap configurations, with the layout fault | | about 1.5 | |
+
+CI_FIGURES
 
 ## 4. Running
 
 The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
-Icarus Verilog, GNU make, and Python 3 with NumPy, SciPy and pytest. `signoff` is the sign-off of this project,
-and only a run whose last line is SIGNOFF PASS is signed off. On a fresh machine of this kind two commands set
-the project up and run it:
+KLayout with its Python module, Icarus Verilog, GNU make, and Python 3 with NumPy, SciPy and pytest.
+`signoff` is the sign-off of this project, and only a run whose last line is SIGNOFF PASS is signed off; a
+run that ends SIGNOFF OPEN has every failure on the pending list. On a fresh machine of this kind two
+commands set the project up and run it:
 
 ```
 python3 -m pip install numpy scipy pytest
 make test
 ```
 
-`make sim` runs the whole circuit at typ_1p20V_25C and prints its held samples. `make test` runs the tests of
-the measurement package and the bench copies, then `signoff run` on each configuration in signoff/, and prints
-the open items of signoff/pending.
+`make test` runs the pytest cases (measurement package, bench copies, rule margins), draws the layouts, runs
+`signoff run` on each configuration in signoff/, and prints signoff/pending. `make sim` runs the whole circuit
+at typ_1p20V_25C and prints its held samples. `make layout` draws the two blocks, and `make crossings` runs
+the corner crossings, outside CI, and writes doc/crossings.md.
