@@ -130,9 +130,9 @@ Two runs outside CI are recorded as well. A copy with a 1 nA current source from
 of 1.11 mV at fast_1p32V_85C (`signoff sim` of droop with `--schematic` on commit a87adae), so the droop
 screen catches a leaking plate. The corner crossings are recorded in doc/crossings.md by `make crossings`.
 
-The plots below come from the first cut's run on commit 157a6f7 and are made by doc/plots.py: the held error
-over the input staircase at each corner, the spectrum of the 64-sample record at typ, and the loop gains at
-typ. They are not redrawn from run C.
+The plots below are made by doc/plots.py from the CI run on commit 338d71a, whose figures equal run C: the
+held error over the input staircase at each corner, the spectrum of the 64-sample record at typ, and the loop
+gains at typ.
 
 ![Held error](doc/function.png)
 ![Spectrum](doc/spectrum.png)
@@ -160,12 +160,15 @@ summed over its runs with every core busy.
 | noise | 1 | 1.1 | 67 |
 | bootswitch and holdcap configurations, with the layout fault | | about 1.5 | |
 
-CI_FIGURES
+`bash .ci/run` on a clean clone of commit 338d71a, with an empty HOME, took 34.4 minutes and 253
+CPU-minutes on 8 cores and gave the same figures as run C; it ends SIGNOFF OPEN for agahold and SIGNOFF PASS
+for bootswitch and holdcap. The budget miss stands in signoff/pending (ci-budget).
 
 ## 4. Running
 
 The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
-KLayout with its Python module, Icarus Verilog, GNU make, and Python 3 with NumPy, SciPy and pytest.
+KLayout with its Python module, Icarus Verilog, GNU make, and Python 3 with NumPy, SciPy and pytest
+(and Matplotlib for doc/plots.py).
 `signoff` is the sign-off of this project, and only a run whose last line is SIGNOFF PASS is signed off; a
 run that ends SIGNOFF OPEN has every failure on the pending list. On a fresh machine of this kind two
 commands set the project up and run it:
