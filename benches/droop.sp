@@ -15,7 +15,7 @@ VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0)
 .control
 set num_threads=1
 save v(outp) v(outn) v(test) v(freeze) v(vdd)
-tran 2n 23.5u
+tran 10n 23.5u
 
 * ---- Extended holds --------------------------------------------------------------
 * The first and third FREEZE pulses extend the ordinary samples of OUTP and

@@ -16,7 +16,7 @@ VINN SRCN 0 sin(0.6 -0.25 {fin} 0 0 0)
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 36u
+tran 10n 36u
 let outdiff = v(outp) - v(outn)
 wrdata outdiff.txt outdiff
 .endc

@@ -151,7 +151,10 @@ so the first cut's benches could not fit the CI budget once the layouts were ext
 1e-4, reltol = 1e-3 moved every held sample of the function bench by under 5 µV (typ_1p20V_25C and
 slow_1p08V_m40C) and the SFDR at typ_1p20V_25C from 93.17 to 93.35 dB, and it halved the CPU time, so the
 configuration uses it. KLU gave no gain. The stress bench on a 2 ns step gave the same worst device and value
-within 0.3 mV as on a 0.5 ns step at fast_1p32V_85C, in 0.65 of the time.
+within 0.3 mV as on a 0.5 ns step at fast_1p32V_85C, in 0.65 of the time. A 10 ns maximum step, against 2 ns, gave the same
+droop at fast_1p32V_85C (0.0047 mV) in 0.87 of the time, and an SFDR of 94.45 against 93.48 dB at
+typ_1p20V_25C and 76.96 against 76.94 dB at slow_1p08V_85C in 0.8 of the time, so the droop and sfdr benches
+use it. The step is then set by the clock edges and the truncation error, not by the limit.
 
 ## 18. Output noise integrated on 0.5 pF
 
