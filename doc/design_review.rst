@@ -142,8 +142,12 @@ are simulated from their extracted layouts and every other block from the schema
      - Two short-window replicas were tried (design note 22). Neither was adopted: in a reduced deck the
        weak part at slow and cold read below the healthy part at fast, and in the whole circuit the second gave
        37 mV healthy errors.
-     - Not fixed. Healthy margins 2.03 to 2.67 mV in run C. The weak boost patch (schematic and layout) is
-       written and not an entry yet; the N-side-only case was not run. Both stand in signoff/pending.
+     - Not fixed. Healthy errors (P, N) on the extracted switch in run C: 0.33 and 0.10 mV at typ, −0.39 and
+       −0.17 mV at ss cold, 0.44 and 0.40 mV at ss hot, 0.97 and 0.22 mV at ff hot (margins 2.03 to 2.67 mV).
+       With the weak boost patch applied to schematic and layout (``signoff sim`` of bootcheck on a copy of
+       commit 5f4ef23): −0.38 and −0.16 mV at ss cold, 0.44 and 0.39 mV at ss hot, the same as the healthy
+       part, so the screen is still blind. The patch is not an entry yet, the N-side-only case and the typ and
+       ff hot corners of the weak part were not run, and all of it stands in signoff/pending.
    * - 10
      - The output noise integrated far above the loop crossover on 0.5 pF.
      - 223.9 µV at typ_1p20V_25C (first cut).
@@ -172,8 +176,10 @@ are simulated from their extracted layouts and every other block from the schema
    * - 14
      - CI would not fit a 2-core machine.
      - 179 CPU-minutes on the first cut's machine; 748 s for one sfdr run of the first cut on this machine.
-     - reltol 1e-3, a 2 ns step for stress and droop, a shorter stress and offset run.
-     - 258 CPU-minutes and 35.5 minutes on 8 cores in run C. Open (signoff/pending, ci-budget).
+     - reltol 1e-3, a 2 ns step for stress and a 10 ns limit for droop and sfdr, a shorter stress and offset
+       run.
+     - 258 CPU-minutes and 35.5 minutes on 8 cores in run C; 227 CPU-minutes and 34.1 minutes in ``bash
+       .ci/run`` on a clean clone of commit 5f4ef23. Open (signoff/pending, ci-budget).
    * - 15
      - The weak-boost fault could not reach the drawn switch.
      - The planned fault patched the schematic only.

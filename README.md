@@ -58,7 +58,7 @@ boost capacitor's top plate and substrate ties beside the NMOS row. The array is
 core of circuit/holdcap.spice inside its ring of 20 dummies, with GP and GN routed alike. Each has its own
 configuration of kind analog (signoff/bootswitch.toml, signoff/holdcap.toml), and every bench of
 signoff/agahold.toml simulates both from their extracted layouts. The figures of the drawn blocks alone are
-given below, from `signoff run` of each configuration on commit a87adae.
+given below, from `signoff run` of each configuration in run D (section 3).
 
 | Block | Area | DRC, LVS | Own row | LU.b margin | Metal1 margin | Metal2 to 5 margin |
 |---|---|---|---|---|---|---|
@@ -87,23 +87,24 @@ The top-level ports are listed below. Digital inputs are VDD-domain levels.
 
 ## 3. Results
 
-Run C is `make test` (the pytest cases, then `signoff run signoff/agahold.toml`) on commit a87adae. In every
-figure of run C the bootswitch and holdcap blocks come from their extracted layouts and all other blocks from
-the schematic (circuit/*.spice, with estimated wire loads). The table gives each row's figure at
-typ_1p20V_25C (typ), slow_1p08V_m40C (ss cold), slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
+Run D is `bash .ci/run` on a clean clone of commit 5f4ef23, with an empty HOME, which runs the pytest cases
+and `signoff run` on every configuration in signoff/. In every figure of run D the bootswitch and holdcap
+blocks come from their extracted layouts and all other blocks from the schematic (circuit/*.spice, with
+estimated wire loads). The table gives each row's figure at typ_1p20V_25C (typ), slow_1p08V_m40C (ss cold),
+slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
 
 | Row | Limit | typ | ss cold | ss hot | ff hot | Status |
 |---|---|---|---|---|---|---|
 | function_typ | ≤ 5 mV | 1.95 | | | | met |
 | function | ≤ 5 mV | 1.95 | 1.94 | 3.00 | 2.66 | met |
 | startup | ≤ 5 mV | 1.93 | 1.94 | 3.00 | 2.58 | met |
-| sfdr | ≥ 66 dB | 93.48 | 94.92 | 76.94 | 89.63 | met |
-| sfdr_mismatch (8 samples) | ≥ 66 dB | 92.56 worst | | | | met |
-| sfdr_stretch | ≥ 74 dB | 93.48 | 94.92 | 76.94 | 89.63 | stretch, met |
+| sfdr | ≥ 66 dB | 94.45 | 94.72 | 76.96 | 90.24 | met |
+| sfdr_mismatch (8 samples) | ≥ 66 dB | 93.44 worst | | | | met |
+| sfdr_stretch | ≥ 74 dB | 94.45 | 94.72 | 76.96 | 90.24 | stretch, met |
 | noise | ≤ 150 µV | 131.75 | | | | met |
 | settling | ≤ 0.25 mV | | 0.0018 | 0.0070 | | met |
 | droop | ≤ 1 mV | | | | 0.0047 | met |
-| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0077 worst | met |
+| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0078 worst | met |
 | pm_load | ≥ 60° | 91.9 | 77.1 | 98.1 | 88.7 | met |
 | pm_pad | ≥ 45° | 105.4 | 89.6 | 110.9 | 102.0 | met |
 | pm_cm | ≥ 45° | 80.4 | 82.1 | 78.6 | 81.4 | met |
@@ -130,9 +131,8 @@ Two runs outside CI are recorded as well. A copy with a 1 nA current source from
 of 1.11 mV at fast_1p32V_85C (`signoff sim` of droop with `--schematic` on commit a87adae), so the droop
 screen catches a leaking plate. The corner crossings are recorded in doc/crossings.md by `make crossings`.
 
-The plots below are made by doc/plots.py from the CI run on commit 338d71a, whose figures equal run C: the
-held error over the input staircase at each corner, the spectrum of the 64-sample record at typ, and the loop
-gains at typ.
+The plots below are made by doc/plots.py from run D: the held error over the input staircase at each corner,
+the spectrum of the 64-sample record at typ, and the loop gains at typ.
 
 ![Held error](doc/function.png)
 ![Spectrum](doc/spectrum.png)
@@ -140,29 +140,28 @@ gains at typ.
 
 ### 3.1 Simulation time
 
-Run C took 35.5 minutes and 258 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes aimed
-at, so a machine with 2 cores would need over two hours. The CPU time of each bench in run C is given below,
-summed over its runs with every core busy.
+Run D took 34.1 minutes and 227 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes aimed
+at, so a machine with 2 cores would need nearly two hours. It ends SIGNOFF OPEN for agahold and SIGNOFF PASS
+for bootswitch and holdcap. The time of each bench in run D is given below, summed over its runs. Two
+bootcheck runs outside CI shared the machine with it for 13 minutes, so these sums are a few percent high.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 92.9 | 465 |
-| droop | 9 | 45.3 | 302 |
-| bootcheck | 4 | 43.4 | 650 |
-| stress | 4 | 20.2 | 303 |
-| offset | 30 | 16.1 | 32 |
-| startup | 4 | 15.6 | 233 |
-| pm | 4 | 13.0 | 195 |
-| function | 4 | 9.2 | 137 |
-| settling | 2 | 3.6 | 109 |
-| power | 1 | 2.5 | 150 |
-| clockgen_phases | 4 | 1.6 | 24 |
-| noise | 1 | 1.1 | 67 |
+| sfdr | 12 | 77.5 | 387 |
+| bootcheck | 4 | 42.9 | 644 |
+| droop | 9 | 39.7 | 265 |
+| stress | 4 | 21.3 | 320 |
+| startup | 4 | 16.7 | 250 |
+| offset | 30 | 15.3 | 31 |
+| pm | 4 | 13.9 | 208 |
+| function | 4 | 9.9 | 149 |
+| settling | 2 | 4.7 | 141 |
+| power | 1 | 2.6 | 159 |
+| clockgen_phases | 4 | 1.7 | 25 |
+| noise | 1 | 1.3 | 78 |
 | bootswitch and holdcap configurations, with the layout fault | | about 1.5 | |
 
-`bash .ci/run` on a clean clone of commit 338d71a, with an empty HOME, took 34.4 minutes and 253
-CPU-minutes on 8 cores and gave the same figures as run C; it ends SIGNOFF OPEN for agahold and SIGNOFF PASS
-for bootswitch and holdcap. The budget miss stands in signoff/pending (ci-budget).
+The budget miss stands in signoff/pending (ci-budget).
 
 ## 4. Running
 
