@@ -27,5 +27,4 @@ XMPS  PGATE P1  BOT VSS   sg13_lv_nmos w=1u l=0.13u          $ starts the turn-o
 * ---- Gate pull-down with protection device --------------------------------------
 XMPR  GATE VDD  MID VSS   sg13_lv_nmos w=4u l=0.13u          $ GATE follows MID down, so neither sees VDD + VIN
 XMOFF MID  P1B  VSS VSS   sg13_lv_nmos w=0.3u l=0.13u        $ weak, so GATE falls with BOT first
-
 .ends bootswitch

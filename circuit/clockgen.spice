@@ -56,6 +56,7 @@ XB21  VDD VSS P2I    P2B    gate_inv wn=2u wp=4u
 XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, test bus and CMFB
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=2u
 XB02  VDD VSS P0     P0B    gate_inv wn=1u wp=2u
+
 * ---- Edge-rate loads ------------------------------------------------------------
 * These nodes drive little, so the Miller kick of their drivers' input edges
 * carried them 50 to 120 mV beyond the rails at fast_1p32V_85C. A small

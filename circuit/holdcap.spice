@@ -53,5 +53,4 @@ XD17 VSS VSS cap_cmim w=12.85u l=12.85u
 XD18 VSS VSS cap_cmim w=12.85u l=12.85u
 XD19 VSS VSS cap_cmim w=12.85u l=12.85u
 XD20 VSS VSS cap_cmim w=12.85u l=12.85u
-
 .ends holdcap
