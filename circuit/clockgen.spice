@@ -14,16 +14,16 @@ XTRE  VDD VSS TR     DONEB  TREB   gate_nand2                $ ends early once t
 * ---- Non-overlap core -----------------------------------------------------------
 XNE   VDD VSS TREB   P2D    P1EI   gate_nor2                 $ p1e waits for p2 to fall
 XDE   VDD VSS P1EI   P1ED   gate_delay rlen=10u cside=9u     $ p1 falls 0.7 ns after p1e
-XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2
+XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2 wn=2u wp=8u     $ drives P1 and both RC cells
 XI1   VDD VSS P1IB   P1I    gate_inv
-XD1   VDD VSS P1I    P1D    gate_delay rlen=10u cside=7.9u   $ 1.1 ns gap before p2
-XN2   VDD VSS TR     P1D    P2I    gate_nor2
+XD1   VDD VSS P1IB   P1D    gate_delayb rlen=10u cside=11.2u $ 1 ns gap before p2 at fast
+XN2   VDD VSS TR     P1D    P2I    gate_nor2 wn=1u wp=4u     $ doubled, gap edge
 XD2   VDD VSS P2I    P2D    gate_delay rlen=10u cside=10u    $ 1.1 ns gap before p1e
 
 * ---- Plate reset pulse ----------------------------------------------------------
 * In short mode the pulse is stretched to 15 ns, so the boosted gate has settled
 * before the timed window opens.
-XD0   VDD VSS P1I    P1D0   gate_delay rlen=20u cside=11u    $ 2.5 ns normal pulse
+XD0   VDD VSS P1IB   P1D0   gate_delayb rlen=20u cside=14.2u $ 2 ns normal pulse at fast
 XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
 XISH  VDD VSS SHORT  SHORTB gate_inv
 XSN   VDD VSS P1D0   SHORTB SELNB  gate_nand2
@@ -52,7 +52,7 @@ XB11  VDD VSS P1I    P1B    gate_inv wn=2u wp=4u
 * switch gate charges from it, and a fast P1 would then put more than VDD across
 * XMPS and XMPU of the bootstrapped switch.
 XB12  VDD VSS P1IB   P1     gate_inv wn=3u wp=0.5u           $ fast fall, 0.5 ns rise
-XB21  VDD VSS P2I    P2B    gate_inv wn=2u wp=4u
+XB21  VDD VSS P2I    P2B    gate_inv wn=6u wp=6u             $ fast P2B fall into 34 um of PMOS gate
 XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, test bus and CMFB
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=2u
 XB02  VDD VSS P0     P0B    gate_inv wn=1u wp=2u

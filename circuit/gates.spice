@@ -31,11 +31,21 @@ XMK  MID A VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ stack node keeper, minimum
 .ends gate_nor2
 
 * ---- RC delay -------------------------------------------------------------------
-* The delay is set by kit rppd and cap_cmim rather than by gate speed, so it moves
-* with the passive corners (about 20 %) and not with the transistor corners.
+* The delay is set by kit rppd and cap_cmim rather than by gate speed. The kit
+* pairs wcs passives with the slow corner, so the RC still grows 1.49 times from
+* fast to slow, against about three times for a gate delay.
 .subckt gate_delay VDD VSS A Y rlen=10u cside=10u
 XR  A   RC  VSS rppd w=0.5u l={rlen} b=0          $ 520 ohm per um of length
 XC  RC  VSS cap_cmim w={cside} l={cside}           $ 1.5 fF/um2
 XI1 VDD VSS RC  MID gate_inv
 XI2 VDD VSS MID Y   gate_inv
 .ends gate_delay
+
+* ---- Inverting RC delay ---------------------------------------------------------
+* One inverter after the RC. Fed from the complement of the edge, it carries two
+* gate delays fewer than gate_delay.
+.subckt gate_delayb VDD VSS A YB rlen=10u cside=10u
+XR  A   RC  VSS rppd w=0.5u l={rlen} b=0          $ 520 ohm per um of length
+XC  RC  VSS cap_cmim w={cside} l={cside}           $ 1.5 fF/um2
+XI1 VDD VSS RC  YB  gate_inv wn=2u wp=4u           $ drives the edge-rate load
+.ends gate_delayb

@@ -211,3 +211,20 @@ The clock phase rows were added with the corner crossings. The p1 to p2 gap runs
 delays around the small RC cells vary about three times over the corners. The phase-line wire loads moved
 the lead of p1e to 0.43 ns at typ_1p20V_25C, and a larger capacitor in its delay cell (9 µm side) restored
 0.51 to 0.75 ns at every corner.
+
+## 24. Clock gaps against the kit's corner pairing
+
+The kit pairs wcs rppd and cap_cmim (1.1 times nominal each) with the slow transistors and bcs (0.9 times
+each) with the fast ones, so an RC delay grows 1.49 times from fast_1p32V_85C to slow_1p08V_m40C, while a
+gate delay grows about three times. The p0 row (2 to 3 ns) allows a ratio of 1.5, so an RC cell with any gate
+in its path cannot meet it, and the p1 to p2 gap (1 to 2 ns) allows a ratio of 2 only if the gates carry less
+than a fifth of it at fast. The RC cells were moved from P1I to P1IB and given one inverter in place of two,
+the NOR that starts p2 and the P2B driver were widened, and the capacitors were set for 1 ns and 2 ns at
+fast. The gap is then 1.02 to 2.18 ns and p0 2.04 to 3.22 ns (clockgen_phases, schematic), against 1.16 to
+3.64 ns and 1.84 to 3.20 ns before. Two other timers were tried and not adopted. A ramp discharged by an
+IBIAS mirror (C times VDD over I is nearly flat over the kit's corners) gave a gap of 1.32 to 2.46 ns and
+p0 of 2.67 to 4.68 ns, because the slow ramp puts about 0.6 ns of detector delay into the slow corner and
+the mirror's current moved with the drain voltage. An inverter skewed to trip near the PMOS threshold gave
+1.31 to 2.59 ns, because its weak device slows its own output at the slow corner. Both rows stay open with
+these figures.
+
