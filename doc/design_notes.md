@@ -223,8 +223,8 @@ the NOR that starts p2 and the P2B driver were widened, and the capacitors were 
 fast. The gap is then 1.02 to 2.18 ns and p0 2.04 to 3.22 ns (clockgen_phases, schematic), against 1.16 to
 3.64 ns and 1.84 to 3.20 ns before. Two other timers were tried and not adopted. A ramp discharged by an
 IBIAS mirror (C times VDD over I is nearly flat over the kit's corners) gave a gap of 1.32 to 2.46 ns and
-p0 of 2.67 to 4.68 ns, because the slow ramp puts about 0.6 ns of detector delay into the slow corner and
-the mirror's current moved with the drain voltage. An inverter skewed to trip near the PMOS threshold gave
+p0 of 2.67 to 4.68 ns, because the ramp itself still grew 1.4 times from fast to slow and its slow slope put
+about 0.6 ns of detector delay into the slow corner. An inverter skewed to trip near the PMOS threshold gave
 1.31 to 2.59 ns, because its weak device slows its own output at the slow corner. Both rows stay open with
 these figures.
 
