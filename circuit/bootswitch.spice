@@ -13,8 +13,8 @@
 XMS   VIN  GATE VOUT VSS  sg13_lv_nmos w=10u l=0.13u ng=2   $ Ron 130 ohm, 20 ohm spread at ss 85C
 
 * ---- Boost capacitor ------------------------------------------------------------
-XCB   TOP  BOT  cap_cmim w=20u l=20u                         $ 0.6 pF, 10 x gate and boost nodes
-XMCH  VDD  GATE TOP TOP   sg13_lv_pmos w=2u l=0.13u          $ recharges 0.6 pF well inside a hold
+XCB   TOP  BOT  cap_cmim w=23u l=23u                         $ 0.79 pF, 0.88 VDD drive at bcs
+XMCH  VDD  GATE TOP TOP   sg13_lv_pmos w=2u l=0.13u          $ recharges XCB well inside a hold
 XMBOT BOT  P1B  VSS VSS   sg13_lv_nmos w=2u l=0.13u          $ bottom plate to VSS in hold
 
 * ---- Track path -----------------------------------------------------------------

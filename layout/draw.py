@@ -9,7 +9,7 @@ import os
 import pya
 
 # ---- Bootstrapped switch sizes (circuit/bootswitch.spice) ---------------------
-BOOST_SIDE = 20.0                                  # XCB w = l, um
+BOOST_SIDE = 23.0                                  # XCB w = l, um
 
 # name     kind    w     l     ng  drain    gate     source  body
 SWITCH = [
