@@ -13,6 +13,12 @@
 VINP SRCP 0 sin(0.6  0.25 {fin} 0 0 0)
 VINN SRCN 0 sin(0.6 -0.25 {fin} 0 0 0)
 
+* ---- Step control ---------------------------------------------------------------
+* The charge tolerance is raised from 1e-14 to 5e-14 C, because the truncation
+* error of the small gate charges sets the step at every clock edge. A tenfold
+* rise moved the SFDR by up to 0.33 dB.
+.option chgtol=5e-14
+
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -18,7 +18,7 @@ IBIAS VDD   IBIAS pwl(0 0 10u 10u)
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 20.5u
+tran 2n 20.5u 0 5n
 
 * ---- Held samples ---------------------------------------------------------------
 * The second hold of each level is read 10 ns before it ends.

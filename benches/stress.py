@@ -24,12 +24,16 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 
 # The test-mode run ends after the handover from OUTP to OUTN and the first
 # two OUTN samples. The OUTN side repeats the OUTP side's events.
+# The other runs raise the charge tolerance tenfold to take longer steps at the
+# clock edges. The test-mode run keeps the default, because a step rejected
+# there reverses time in the Icarus co-simulation, which fails the run.
 RUNS = (
-    ("sine_leak_in",   "stress_sine.spice",     3.5e-6),
-    ("steps_leak_out", "stress_steps.spice",    4.5e-6),
-    ("test_mode",      "stress_testmode.spice", 16e-6),
+    ("sine_leak_in",   "stress_sine.spice",     3.5e-6, "chgtol=1e-13"),
+    ("steps_leak_out", "stress_steps.spice",    4.5e-6, "chgtol=1e-13"),
+    ("test_mode",      "stress_testmode.spice", 16e-6,  ""),
 )
 STEP = "2n"
+MAXIMUM_STEP = "10n"
 SETTLED = 1e-6
 
 # ---- Devices and pairs -------------------------------------------------------
@@ -254,13 +258,15 @@ def link_images(lines, folder):
     return [re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)', link, line) for line in lines]
 
 
-def deck(title, header, netlist, body, pairs, bus, stop):
+def deck(title, header, netlist, body, pairs, bus, stop, options):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"} | {bus} - {"0"})
-    lines = [f"* stress: {title}", f'.include "{header}"', f'.include "{netlist}"', *body,
-             ".control", "set num_threads=1"]
+    lines = [f"* stress: {title}", f'.include "{header}"', f'.include "{netlist}"', *body]
+    if options:
+        lines.append(f".option {options}")
+    lines += [".control", "set num_threads=1"]
     lines += ["save " + " ".join(voltage(node) for node in nodes[start:start + SAVE_CHUNK])
               for start in range(0, len(nodes), SAVE_CHUNK)]
-    lines += [f"tran {STEP} {stop:g}",
+    lines += [f"tran {STEP} {stop:g} 0 {MAXIMUM_STEP}",
               "let stress_stop = time[length(time)-1]",
               f"let stress_settled = time ge {SETTLED:g}",
               'echo "stress stop $&stress_stop"',
@@ -335,7 +341,7 @@ def main():
     cells, _, cell_globals = parse(with_includes(netlist), netlist)
 
     worst, summary, start = {}, [], (-1.0, "", "", "")
-    for run, stimulus, stop in RUNS:
+    for run, stimulus, stop, options in RUNS:
         body = link_images(inline(LIB / stimulus, set(cells)), folder)
         bench, top, bench_globals = parse(body, LIB / stimulus)
         found, ports = devices(cells, bench, top, GROUND | cell_globals | bench_globals)
@@ -345,7 +351,7 @@ def main():
                         if terminals[a] != terminals[b]})
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop)
+        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop, options)
         printed, log = simulate(folder, run, text)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

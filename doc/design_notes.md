@@ -156,6 +156,32 @@ droop at fast_1p32V_85C (0.0047 mV) in 0.87 of the time, and an SFDR of 94.45 ag
 typ_1p20V_25C and 76.96 against 76.94 dB at slow_1p08V_85C in 0.8 of the time, so the droop and sfdr benches
 use it. The step is then set by the clock edges and the truncation error, not by the limit.
 
+Most steps of a run fall in the 20 ns after each clock edge, where the truncation error of the small gate
+charges sets the step. Its floor is chgtol, 1e-14 C by default. Over the first 8 µs of the sfdr bench at
+typ_1p20V_25C, chgtol = 5e-14 took 24 % fewer Newton iterations and 1e-13 took 42 % fewer, while a 50 ns
+maximum step against 10 ns took 4 % fewer and trtol = 14 against 7 took 26 % fewer. The sfdr bench uses 5e-14.
+At the four corners and in two mismatch samples it moved the SFDR by 0.22 dB at most (90.24 to 90.46 dB at
+fast_1p32V_85C) and the held samples of the record by 15 µV at most, in 0.56 to 0.72 of the CPU time. With
+1e-13 the SFDR moved by 0.33 dB at fast_1p32V_85C and 0.30 dB in the second mismatch sample, and the held
+samples by up to 88 µV as a gain change of 3e-5 and a shift of the sampling instant of up to 27 ps. Adding
+trtol = 14 moved the SFDR by 2.2 dB at slow_1p08V_m40C. Against chgtol = 1e-15 the default itself was off by
+up to 36 µV in the held samples, so microvolts in the record are not resolved by any of these settings.
+
+The startup bench on a 5 ns maximum step, against 2 ns, gave every level's error within 1.3 µV at
+typ_1p20V_25C and slow_1p08V_m40C in 0.54 and 0.59 of the time. Level 0, read 2.5 µs after the ramp, moved by
+12 µV in common mode at slow_1p08V_m40C, and by 28 µV on a 10 ns step. chgtol = 1e-13 moved the errors by up
+to 23 µV, so the bench keeps the default. The stress bench on a 10 ns maximum step, with chgtol = 1e-13 in its
+two normal-mode runs, gave the same worst devices, with max_v within 0.7 mV and junction_max_v within 2.4 mV,
+at fast_1p32V_85C, typ_1p20V_25C and slow_1p08V_m40C in 0.58 to 0.66 of the time.
+
+The test-mode benches keep their step control. With chgtol = 1e-13 a step rejected at a clock fall that moves
+the sequencer reversed time in the Icarus co-simulation, which failed the droop bench and the stress bench's
+test-mode run at fast_1p32V_85C. A 20 ns maximum step in the bootcheck bench stopped at slow_1p08V_m40C with
+"timestep too small" in the darea model of an input pad diode (d.xpdp.xdn1), and a 10 ns one moved its errors
+there by 58 µV. A 50 ns maximum step with chgtol = 1e-13 stopped the sfdr bench in the same way in the supply
+ramp. A 20 ns maximum step in the droop bench gave its figures at fast_1p32V_85C within 0.2 µV and saved no
+time.
+
 ## 18. Output noise integrated on 0.5 pF
 
 Above the loop crossover each OTA output carried only its wiring and the CMFB sensing capacitor, because the
