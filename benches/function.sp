@@ -13,7 +13,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 10.5u
+tran 2n 10.5u 0 5n
 
 * ---- Held samples ---------------------------------------------------------------
 * The second hold of each level is read 10 ns before it ends.

@@ -19,7 +19,7 @@ VCSN  CSGN 0 dc 0
 set num_threads=1
 
 * ---- Settled transient ----------------------------------------------------------
-tran 2n 4.5u
+tran 2n 4.5u 0 5n
 let last = length(time) - 1
 let stopped = time[last]
 * A transient that stops at a clock edge is run once more with a 0.5 ns step.

@@ -14,7 +14,7 @@ VINN SRCN 0 dc 0.6
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 2.5u
+tran 2n 2.5u 0 5n
 
 * ---- Held samples ---------------------------------------------------------------
 * The figure is signed, and is the mean of the holds ending at 1.5, 2.0 and 2.5 us,

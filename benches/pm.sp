@@ -42,7 +42,7 @@ foreach state 0 1 2
   end
 
 * ---- Settled transient ----------------------------------------------------------
-  tran 2n 4.5u
+  tran 2n 4.5u 0 5n
   let last = length(time) - 1
   let stopped = time[last]
 * A transient that stops at a clock edge is run once more with a 0.5 ns step.

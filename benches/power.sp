@@ -14,7 +14,7 @@ VINN SRCN 0 sin(0.6 -0.25 0.96875meg 0 0 0)
 .control
 set num_threads=1
 save i(vsup) v(vdd)
-tran 2n 12u
+tran 2n 12u 0 5n
 * IBIAS is fed from VDD, so the supply current holds the bias current too.
 meas tran supply avg i(vsup) from=2u to=12u
 meas tran supplyv avg v(vdd) from=2u to=12u
