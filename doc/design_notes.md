@@ -174,13 +174,19 @@ to 23 µV, so the bench keeps the default. The stress bench on a 10 ns maximum s
 two normal-mode runs, gave the same worst devices, with max_v within 0.7 mV and junction_max_v within 2.4 mV,
 at fast_1p32V_85C, typ_1p20V_25C and slow_1p08V_m40C in 0.58 to 0.66 of the time.
 
+The function, offset, power, pm and noise benches print at 2 ns, which was also their maximum step. A 5 ns
+maximum step gave the same figures within 1.3 µV (function levels and offset), 0.01 % (power) and 0.01 degree
+(pm) at typ_1p20V_25C and slow_1p08V_m40C, in 0.73 to 0.87 of the time.
+
 The test-mode benches keep their step control. With chgtol = 1e-13 a step rejected at a clock fall that moves
 the sequencer reversed time in the Icarus co-simulation, which failed the droop bench and the stress bench's
 test-mode run at fast_1p32V_85C. A 20 ns maximum step in the bootcheck bench stopped at slow_1p08V_m40C with
 "timestep too small" in the darea model of an input pad diode (d.xpdp.xdn1), and a 10 ns one moved its errors
 there by 58 µV. A 50 ns maximum step with chgtol = 1e-13 stopped the sfdr bench in the same way in the supply
 ramp. A 20 ns maximum step in the droop bench gave its figures at fast_1p32V_85C within 0.2 µV and saved no
-time.
+time. With XSPICE devices in the deck ngspice sets trtol to 1. Setting it back to 7 (xtrtol) took a third off
+the droop bench at fast_1p32V_85C but reversed time in the Icarus co-simulation at seven clock falls, and
+xtrtol = 3 saved 8 %, so the default stays.
 
 ## 18. Output noise integrated on 0.5 pF
 
