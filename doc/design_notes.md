@@ -185,7 +185,7 @@ test-mode run at fast_1p32V_85C. A 20 ns maximum step in the bootcheck bench sto
 there by 58 µV. A 50 ns maximum step with chgtol = 1e-13 stopped the sfdr bench in the same way in the supply
 ramp. A 20 ns maximum step in the droop bench gave its figures at fast_1p32V_85C within 0.2 µV and saved no
 time. With XSPICE devices in the deck ngspice sets trtol to 1. Setting it back to 7 (xtrtol) took a third off
-the droop bench at fast_1p32V_85C but reversed time in the Icarus co-simulation at seven clock falls, and
+the droop bench at fast_1p32V_85C but reversed time in the Icarus co-simulation at eight clock falls, and
 xtrtol = 3 saved 8 %, so the default stays.
 
 ## 18. Output noise integrated on 0.5 pF
