@@ -21,7 +21,7 @@ XBSN SELN   DIGLOW VDDB 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.5n 6u
+tran 0.5n 6u 0 2n
 let outdiff = v(outp) - v(outn)
 wrdata outdiff.txt outdiff
 .endc

@@ -176,7 +176,8 @@ at fast_1p32V_85C, typ_1p20V_25C and slow_1p08V_m40C in 0.58 to 0.66 of the time
 
 The function, offset, power, pm and noise benches print at 2 ns, which was also their maximum step. A 5 ns
 maximum step gave the same figures within 1.3 µV (function levels and offset), 0.01 % (power) and 0.01 degree
-(pm) at typ_1p20V_25C and slow_1p08V_m40C, in 0.73 to 0.87 of the time.
+(pm) at typ_1p20V_25C and slow_1p08V_m40C, in 0.73 to 0.87 of the time. The settling bench prints at 0.5 ns, and a 2 ns maximum step moved its error by
+0.1 µV at both slow corners in 0.55 of the time.
 
 The test-mode benches keep their step control. With chgtol = 1e-13 a step rejected at a clock fall that moves
 the sequencer reversed time in the Icarus co-simulation, which failed the droop bench and the stress bench's
