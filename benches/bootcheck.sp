@@ -20,7 +20,7 @@ VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0
 .control
 set num_threads=1
 save v(test) v(freeze) v(vdd)
-tran 2n 55u
+tran 2n 55u 0 10n
 
 * ---- Bus readings ------------------------------------------------------------------
 * FREEZE rises eight times: for each output of each sequence, first on the

@@ -183,7 +183,7 @@ The test-mode benches keep their step control. With chgtol = 1e-13 a step reject
 the sequencer reversed time in the Icarus co-simulation, which failed the droop bench and the stress bench's
 test-mode run at fast_1p32V_85C. A 20 ns maximum step in the bootcheck bench stopped at slow_1p08V_m40C with
 "timestep too small" in the darea model of an input pad diode (d.xpdp.xdn1), and a 10 ns one moved its errors
-there by 58 µV. A 50 ns maximum step with chgtol = 1e-13 stopped the sfdr bench in the same way in the supply
+there by 58 µV, which is small beside its 2 mV margin, so the bench takes 10 ns and ran at all four corners. A 50 ns maximum step with chgtol = 1e-13 stopped the sfdr bench in the same way in the supply
 ramp. A 20 ns maximum step in the droop bench gave its figures at fast_1p32V_85C within 0.2 µV and saved no
 time. With XSPICE devices in the deck ngspice sets trtol to 1. Setting it back to 7 (xtrtol) took a third off
 the droop bench at fast_1p32V_85C but reversed time in the Icarus co-simulation at eight clock falls, and
@@ -233,9 +233,23 @@ path. The input-path time constant also holds the bottom-plate switch (about 150
 a half-value boost capacitor raised it by only 7 to 13 %, and the residue by 1.3 times at fast and 2 times at
 slow and cold. The residue further depends on the step left at the end of the stretched p0, 48 mV at slow and
 cold and 120 mV at fast, so in that deck the weak part at slow and cold (0.96 mV) read below the healthy part
-at fast (1.28 mV). In the whole circuit the same replica gave healthy errors of 37 mV at typ_1p20V_25C, which
-are not explained yet, so the first-cut replica stays. A shorter stretched p0 or a weaker plate reset in
-short mode are the next steps.
+at fast (1.28 mV). In the whole circuit the same replica gave healthy errors of 37 mV at typ_1p20V_25C.
+
+A third attempt found the cause of those errors. Once the replica ended the track early, P1DL fell, the
+replica let go of its trip, and the track started again every 26 ns, so the sample was held at a random
+point of that cycle. The third design latched the replica enable until the hold, replaced the plate reset
+by a copy of the bootstrapped switch (so the step left at the end of p0 was 0.39 V at every corner, against
+a transmission gate of 1 to 5 kΩ at 0.6 V before), widened XBPD to 16 µm so that the input switches set
+more of the time constant, passed the short-mode end of p0 through a copy of the p1e path, and timed the
+window by an RC of rppd, rsil and cap_cmim (1.12 to 1.92 ns in clockgen_phases). On the extracted 20 µm
+switch it gave healthy errors of 9.96, 11.48 and 14.53 mV at typ, slow and cold, and slow and hot, and a part
+with both boost capacitors halved read 13.57, 18.51 and 20.09 mV there, so a 16 mV threshold caught it at
+both slow corners only. It was not adopted. At fast_1p32V_85C the first short-track sample collapsed to a
+window of about zero on the bench's 2 ns step (195.9 mV), while a 0.2 ns step gave 1.14 ns. On the 2 ns
+step the replica enable rose 1.7 ns before the end of p0, against 0.65 ns on the fine step, although both
+leave the same P1DL edge, so the window rested on how the simulator integrated two parallel paths. The noise bench stopped with "timestep too small" at VINP at the first track, the
+N-side-only case passed at slow_1p08V_m40C (14.00 mV), and stress and β were not checked. The window's
+start and stop need one sharp common edge before the RC, and the reset must leave the input pad quiet.
 
 ## 23. Clock gaps over the corners
 
