@@ -44,14 +44,16 @@ $(LAYOUT) &: layout/draw.py
 # because a missed row at a crossing is a finding to record.
 CROSSINGS     := signoff/crossings/agahold_crossings.toml
 CROSSINGS_RUN := build/signoff/agahold_crossings
+CROSSINGS_CPU := 4
 
 .PHONY: crossings
 crossings: $(LAYOUT)
 	@mkdir -p build
 	git rev-parse --short HEAD > build/crossings.commit
-	-/usr/bin/time -f '%U %S' -o build/crossings.cpu $(SIGNOFF) run -j 2 $(CROSSINGS)
+	-/usr/bin/time -f '%U %S' -o build/crossings.cpu $(SIGNOFF) run -j $(CROSSINGS_CPU) $(CROSSINGS)
 	$(PYTHON) doc/crossings.py --config $(CROSSINGS) --run $(CROSSINGS_RUN) \
-		--cpu build/crossings.cpu --commit-file build/crossings.commit --out doc/crossings.md
+		--cpu build/crossings.cpu --commit-file build/crossings.commit --cores $(CROSSINGS_CPU) \
+		--out doc/crossings.md
 
 # ---- Sequencer image for the test-mode benches ---------------------------------
 include rtl/sequencer.mk

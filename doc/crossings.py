@@ -135,7 +135,7 @@ def table(header, rows):
 
 
 # ---- Datasheet ------------------------------------------------------------------
-def write(config_path, run, cpu_path, commit):
+def write(config_path, run, cpu_path, commit, cores):
     config = read_config(config_path)
     corners = config["corner"]
     specs = config["spec"]
@@ -173,7 +173,7 @@ def write(config_path, run, cpu_path, commit):
     cpu_text = f"{cpu:.0f} s" if cpu is not None else "not recorded"
     out.append("The run that gave every figure below is described in the table below.\n")
     out.append(table(["Item", "Value"],
-                     [["Command", f"`signoff run -j 2 {config_path}`"],
+                     [["Command", f"`signoff run -j {cores} {config_path}`"],
                       ["Commit at the start of the run", commit],
                       ["Verdict", verdict],
                       ["CPU time, whole run (user + system)", cpu_text]]) + "\n")
@@ -282,6 +282,7 @@ def main():
     parser.add_argument("--cpu")
     parser.add_argument("--commit-file")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--cores", type=int, default=4)
     arguments = parser.parse_args()
 
     run = (ROOT / arguments.run).resolve()
@@ -289,7 +290,7 @@ def main():
     if arguments.commit_file and (ROOT / arguments.commit_file).exists():
         commit = (ROOT / arguments.commit_file).read_text().strip() or None
     cpu = ROOT / arguments.cpu if arguments.cpu else None
-    text, complete = write(arguments.config, run, cpu, commit)
+    text, complete = write(arguments.config, run, cpu, commit, arguments.cores)
     (ROOT / arguments.out).write_text(text)
     if not complete:
         print(f"crossings: no spec/values.csv in {arguments.run}", file=sys.stderr)

@@ -25,43 +25,44 @@ The run that gave every figure below is described in the table below.
 
 | Item | Value |
 |---|---|
-| Command | `signoff run -j 2 signoff/crossings/agahold_crossings.toml` |
-| Commit at the start of the run | 779de2e |
+| Command | `signoff run -j 4 signoff/crossings/agahold_crossings.toml` |
+| Commit at the start of the run | 59975b7 |
 | Verdict | FAIL |
-| CPU time, whole run (user + system) | 3152 s |
+| CPU time, whole run (user + system) | 2030 s |
 
-The input files had the states below, against commit 779de2e.
+The input files had the states below, against commit 59975b7.
 
 | File | State |
 |---|---|
-| `benches/bootswitch_drive.sp` | not committed (sha256 3b7ac4883568) |
+| `benches/bootswitch_drive.sp` | as committed |
 | `benches/bootswitch_ron.sp` | as committed |
-| `benches/clockgen_phases.sp` | not committed (sha256 e21b5ded48bc) |
-| `benches/function.sp` | changed from the commit (sha256 e54f2cb01065) |
+| `benches/clockgen_phases.sp` | as committed |
+| `benches/function.sp` | as committed |
 | `benches/holdcap_ratio.sp` | as committed |
-| `benches/lib/fixture.spice` | changed from the commit (sha256 da42dbe1c43b) |
-| `benches/lib/loop.spice` | changed from the commit (sha256 5d4df50fa4f7) |
+| `benches/lib/fixture.spice` | as committed |
+| `benches/lib/loop.spice` | as committed |
 | `benches/lib/nextstage.spice` | as committed |
 | `benches/lib/normal.spice` | as committed |
 | `benches/lib/openloop.spice` | as committed |
 | `benches/lib/pad.spice` | as committed |
-| `benches/lib/powerup.spice` | not committed (sha256 d4478e9bfe99) |
+| `benches/lib/powerup.spice` | as committed |
 | `benches/lib/staircase.spice` | as committed |
-| `benches/lib/surround.spice` | changed from the commit (sha256 5eedf6cc35cc) |
-| `benches/pm.sp` | changed from the commit (sha256 6eea2e611cd6) |
-| `build/gds/bootswitch.gds` | not committed (sha256 89ff143f7eab) |
-| `build/gds/holdcap.gds` | not committed (sha256 b9d78f424ba4) |
+| `benches/lib/surround.spice` | as committed |
+| `benches/pm.sp` | as committed |
+| `benches/sfdr.sp` | as committed |
+| `build/gds/bootswitch.gds` | not committed (sha256 1191935ee016) |
+| `build/gds/holdcap.gds` | not committed (sha256 efea606035cb) |
 | `circuit/agahold.spice` | as committed |
 | `circuit/bootswitch.spice` | as committed |
 | `circuit/clockgen.spice` | as committed |
-| `circuit/cmfb.spice` | changed from the commit (sha256 443a4df6b59a) |
+| `circuit/cmfb.spice` | as committed |
 | `circuit/gates.spice` | as committed |
 | `circuit/holdcap.spice` | as committed |
-| `circuit/ota.spice` | changed from the commit (sha256 782dcbe68843) |
+| `circuit/ota.spice` | as committed |
 | `circuit/refs.spice` | as committed |
-| `circuit/switches.spice` | changed from the commit (sha256 57b4bac5bc8d) |
-| `circuit/testmux.spice` | changed from the commit (sha256 49454925fdfd) |
-| `signoff/crossings/agahold_crossings.toml` | not committed (sha256 350f4b2b17f6), read when this file was written |
+| `circuit/switches.spice` | as committed |
+| `circuit/testmux.spice` | as committed |
+| `signoff/crossings/agahold_crossings.toml` | as committed, read when this file was written |
 
 ## 4. Netlists
 
@@ -71,10 +72,11 @@ Blocks with a layout are simulated from their extracted layout (capacitance only
 |---|---|---|
 | function | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
 | pm | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
+| sfdr | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
 | clockgen_phases | none | clockgen |
 | bootswitch_ron | bootswitch | none |
 | bootswitch_drive | bootswitch | none |
-| holdcap_ratio | no netlist |  |
+| holdcap_ratio | holdcap | none |
 
 ## 5. Results
 
@@ -82,19 +84,21 @@ Each row's figure at each crossing is given in the table below. A figure outside
 
 | Row | Figure | Limit | slow_1p32V_m40C | fast_1p08V_85C | slow_bcsrc_1p08V_m40C | slow_bcsrc_1p08V_85C | fast_wcsrc_1p32V_85C | fast_wcsrc_1p08V_85C | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function | `function.max_error_mv` | ≤ 5 mV | 1.63 (log) | 3.179 (log) | no value | 3.255 (log) | 2.353 (log) | 2.956 (log) | error |
-| pm_load | `pm.load_deg` | ≥ 60 deg | no value | 90.08 (log) | no value | no value | 89.37 (log) | 91.56 (log) | error |
-| pm_pad | `pm.pad_deg` | ≥ 45 deg | no value | 104.6 (log) | no value | no value | 104.6 (log) | 106.3 (log) | error |
-| pm_cm | `pm.cm_deg` | ≥ 45 deg | no value | 74.79 (log) | no value | no value | 75.46 (log) | 75.22 (log) | error |
-| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.5936 | 0.4406 (missed) | 0.4745 (missed) | 0.4648 (missed) | 0.5565 | 0.604 | fail |
-| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.468 | 1.341 | 2.835 (missed) | 2.597 (missed) | 1.101 | 1.482 | fail |
-| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.206 | 0.948 | 1.305 | 1.251 | 1.063 | 1.222 | pass |
-| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 1.372 | 1.106 | 1.586 | 1.535 | 1.168 | 1.379 | pass |
-| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 2.644 | 1.952 (missed) | 2.18 | 2.178 | 2.499 | 2.724 | fail |
-| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 11.41 (missed) | 4.421 (missed) | 105.3 (missed) | 19.82 (missed) | 2.431 (missed) | 5.186 (missed) | fail |
-| ron | `bootswitch_ron.ron_ohm` | ≤ 150 ohm | 73.93 | 118.9 | 143.1 | 147.1 | 81.9 | 113 | pass |
-| gate_drive | `bootswitch_drive.drive_ratio` | ≥ 0.88 | 0.8983 | 0.8602 (missed) | 0.8702 (missed) | 0.871 (missed) | 0.879 (missed) | 0.8826 | fail |
-| ratio | `holdcap_ratio.ratio` | 0.999 to 1.001 | no value | no value | no value | no value | no value | no value | error |
+| function | `function.max_error_mv` | ≤ 5 mV | 1.646 | 3.225 | 2.07 | 3.276 | 2.37 | 3.007 | pass |
+| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | 97.72 | 77.12 | 91.67 | 80.04 | 92.3 | 73.54 | pass |
+| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | 97.72 | 77.12 | 91.67 | 80.04 | 92.3 | 73.54 (missed) | not judged |
+| pm_load | `pm.load_deg` | ≥ 60 deg | 95.58 | 89.96 | 73.29 | 96.85 | 89.19 | 90.57 | pass |
+| pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.7 | 103.2 | 85.71 | 110 | 102.7 | 104.1 | pass |
+| pm_cm | `pm.cm_deg` | ≥ 45 deg | 79.75 | 80.28 | 80.03 | 75.85 | 82.93 | 82.15 | pass |
+| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.7559 | 0.5792 | 0.6514 | 0.6308 | 0.7306 | 0.7867 | pass |
+| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.57 | 1.191 | 1.712 | 1.598 | 1.357 | 1.564 | pass |
+| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.399 | 1.102 | 1.83 | 1.706 | 1.139 | 1.366 | pass |
+| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 1.849 | 1.588 | 2.743 | 2.633 | 1.42 | 1.846 | pass |
+| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 3.032 (missed) | 2.088 | 2.209 | 2.091 | 2.986 | 3.042 (missed) | fail |
+| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 11.69 (missed) | 4.664 (missed) | 105.9 (missed) | 20.32 (missed) | 2.591 (missed) | 5.498 (missed) | fail |
+| ron | `bootswitch_ron.ron_ohm` | ≤ 150 ohm | 69.91 | 111 | 128 | 135 | 78.98 | 106.9 | pass |
+| gate_drive | `bootswitch_drive.drive_ratio` | ≥ 0.88 | 0.9219 | 0.8911 | 0.8989 | 0.8989 | 0.903 | 0.9089 | pass |
+| ratio | `holdcap_ratio.ratio` | 0.999 to 1.001 | 1 | 1 | 1 | 1 | 1 | 1 | pass |
 
 ## 6. Failures
 
@@ -102,38 +106,15 @@ The rows below missed their limit or gave no figure at a crossing.
 
 | Row | Corner | Figure | Reason |
 |---|---|---|---|
-| function | slow_bcsrc_1p08V_m40C | no value | Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; Error: scale vector time, frequency or dc has no data. |
-| pm_load | slow_1p32V_m40C | no value | Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; Error: RHS "abs(v(outp) - tran8.settled_outp)" invalid |
-| pm_load | slow_bcsrc_1p08V_m40C | no value | Error: state 1 operating point is 0.00262181 V from the settled transient |
-| pm_load | slow_bcsrc_1p08V_85C | no value | Error: state 1 operating point is 0.00223884 V from the settled transient |
-| pm_pad | slow_1p32V_m40C | no value | Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; Error: RHS "abs(v(outp) - tran8.settled_outp)" invalid |
-| pm_pad | slow_bcsrc_1p08V_m40C | no value | Error: state 1 operating point is 0.00262181 V from the settled transient |
-| pm_pad | slow_bcsrc_1p08V_85C | no value | Error: state 1 operating point is 0.00223884 V from the settled transient |
-| pm_cm | slow_1p32V_m40C | no value | Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; Error: RHS "abs(v(outp) - tran8.settled_outp)" invalid |
-| pm_cm | slow_bcsrc_1p08V_m40C | no value | Error: state 1 operating point is 0.00262181 V from the settled transient |
-| pm_cm | slow_bcsrc_1p08V_85C | no value | Error: state 1 operating point is 0.00223884 V from the settled transient |
-| p1e_lead | fast_1p08V_85C | 0.4406 | limit 0.5 to 1 ns |
-| p1e_lead | slow_bcsrc_1p08V_m40C | 0.4745 | limit 0.5 to 1 ns |
-| p1e_lead | slow_bcsrc_1p08V_85C | 0.4648 | limit 0.5 to 1 ns |
-| nonoverlap | slow_bcsrc_1p08V_m40C | 2.835 | limit 1 to 2 ns |
-| nonoverlap | slow_bcsrc_1p08V_85C | 2.597 | limit 1 to 2 ns |
-| p0_length | fast_1p08V_85C | 1.952 | limit 2 to 3 ns |
-| short_window | slow_1p32V_m40C | 11.41 | limit 0.5 to 2 ns |
-| short_window | fast_1p08V_85C | 4.421 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_m40C | 105.3 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_85C | 19.82 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p32V_85C | 2.431 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p08V_85C | 5.186 | limit 0.5 to 2 ns |
-| gate_drive | fast_1p08V_85C | 0.8602 | limit ≥ 0.88 |
-| gate_drive | slow_bcsrc_1p08V_m40C | 0.8702 | limit ≥ 0.88 |
-| gate_drive | slow_bcsrc_1p08V_85C | 0.871 | limit ≥ 0.88 |
-| gate_drive | fast_wcsrc_1p32V_85C | 0.879 | limit ≥ 0.88 |
-| ratio | slow_1p32V_m40C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
-| ratio | fast_1p08V_85C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
-| ratio | slow_bcsrc_1p08V_m40C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
-| ratio | slow_bcsrc_1p08V_85C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
-| ratio | fast_wcsrc_1p32V_85C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
-| ratio | fast_wcsrc_1p08V_85C | no value | the deck of bench holdcap_ratio never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason) |
+| sfdr_stretch | fast_wcsrc_1p08V_85C | 73.54 | limit ≥ 74 dB |
+| p0_length | slow_1p32V_m40C | 3.032 | limit 2 to 3 ns |
+| p0_length | fast_wcsrc_1p08V_85C | 3.042 | limit 2 to 3 ns |
+| short_window | slow_1p32V_m40C | 11.69 | limit 0.5 to 2 ns |
+| short_window | fast_1p08V_85C | 4.664 | limit 0.5 to 2 ns |
+| short_window | slow_bcsrc_1p08V_m40C | 105.9 | limit 0.5 to 2 ns |
+| short_window | slow_bcsrc_1p08V_85C | 20.32 | limit 0.5 to 2 ns |
+| short_window | fast_wcsrc_1p32V_85C | 2.591 | limit 0.5 to 2 ns |
+| short_window | fast_wcsrc_1p08V_85C | 5.498 | limit 0.5 to 2 ns |
 
 The run's checks that did not pass: spec.
 
@@ -143,9 +124,10 @@ The wall time of each simulation is given in the table below (from its deck to t
 
 | Bench | slow_1p32V_m40C (s) | fast_1p08V_85C (s) | slow_bcsrc_1p08V_m40C (s) | slow_bcsrc_1p08V_85C (s) | fast_wcsrc_1p32V_85C (s) | fast_wcsrc_1p08V_85C (s) |
 |---|---|---|---|---|---|---|
-| function | 240 | 197 | 11 | 213 | 220 | 213 |
-| pm | 854 | 262 | 228 | 166 | 223 | 208 |
-| clockgen_phases | 25 | 24 | 25 | 22 | 22 | 21 |
-| bootswitch_ron | 0 | 1 | 1 | 1 | 1 | 1 |
-| bootswitch_drive | 1 | 1 | 1 | 1 | 1 | 0 |
-| holdcap_ratio |  |  |  |  |  |  |
+| function | 67 | 59 | 61 | 83 | 74 | 66 |
+| pm | 95 | 88 | 151 | 72 | 87 | 79 |
+| sfdr | 187 | 178 | 149 | 138 | 162 | 151 |
+| clockgen_phases | 13 | 12 | 13 | 12 | 13 | 13 |
+| bootswitch_ron | 0 | 0 | 0 | 0 | 0 | 0 |
+| bootswitch_drive | 0 | 0 | 0 | 0 | 0 | 0 |
+| holdcap_ratio | 0 | 0 | 0 | 0 | 0 | 0 |
