@@ -14,16 +14,17 @@ XTRE  VDD VSS TR     DONEB  TREB   gate_nand2                $ ends early once t
 * ---- Non-overlap core -----------------------------------------------------------
 XNE   VDD VSS TREB   P2D    P1EI   gate_nor2                 $ p1e waits for p2 to fall
 XDE   VDD VSS P1EI   P1ED   gate_delay rlen=10u cside=9u     $ p1 falls 0.7 ns after p1e
-XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2 wn=2u wp=8u     $ drives P1 and both RC cells
+XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2
+XN1D  VDD VSS P1EI   P1ED   P1IBD  gate_nor2 wn=2u wp=8u     $ copy of XN1 for the RC cells, so P1 falls as before
 XI1   VDD VSS P1IB   P1I    gate_inv
-XD1   VDD VSS P1IB   P1D    gate_delayb rlen=10u cside=11.2u $ 1 ns gap before p2 at fast
+XD1   VDD VSS P1IBD  P1D    gate_delayb rlen=10u cside=11.4u $ 1 ns gap before p2 at fast
 XN2   VDD VSS TR     P1D    P2I    gate_nor2 wn=1u wp=4u     $ doubled, gap edge
 XD2   VDD VSS P2I    P2D    gate_delay rlen=10u cside=10u    $ 1.1 ns gap before p1e
 
 * ---- Plate reset pulse ----------------------------------------------------------
 * In short mode the pulse is stretched to 15 ns, so the boosted gate has settled
 * before the timed window opens.
-XD0   VDD VSS P1IB   P1D0   gate_delayb rlen=20u cside=14.2u $ 2 ns normal pulse at fast
+XD0   VDD VSS P1IBD  P1D0   gate_delayb rlen=20u cside=14u   $ 2 ns normal pulse at fast
 XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
 XISH  VDD VSS SHORT  SHORTB gate_inv
 XSN   VDD VSS P1D0   SHORTB SELNB  gate_nand2

@@ -123,8 +123,9 @@ schematic, and each one that held is covered by a bench of the project's own con
 
 The first circuit (commit 1ea30ab) was reviewed by reading its netlists, benches and run logs and by a whole
 sign-off run, and the plan for the drawn core was read against it. Each finding is listed below with the run
-before, the fix and the run after. Run C is ``make test`` on commit a87adae, in which bootswitch and holdcap
-are simulated from their extracted layouts and every other block from the schematic.
+before, the fix and the run after. Run C is ``make test`` on commit a87adae, and run E is ``bash .ci/run`` on a
+clean clone of commit 4a1c72b. In both, bootswitch and holdcap are simulated from their extracted layouts and
+every other block from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +143,17 @@ are simulated from their extracted layouts and every other block from the schema
      - Two short-window replicas were tried (design note 22). Neither was adopted: in a reduced deck the
        weak part at slow and cold read below the healthy part at fast, and in the whole circuit the second gave
        37 mV healthy errors.
-     - Not fixed. Healthy errors (P, N) on the extracted switch in run C: 0.33 and 0.10 mV at typ, −0.39 and
-       −0.17 mV at ss cold, 0.44 and 0.40 mV at ss hot, 0.97 and 0.22 mV at ff hot (margins 2.03 to 2.67 mV).
+     - Not fixed. Healthy errors (P, N) on the extracted switch in run E: @HEALTHY@.
        With the weak boost patch applied to schematic and layout (``signoff sim`` of bootcheck on a copy of
-       commit 5f4ef23): −0.38 and −0.16 mV at ss cold, 0.44 and 0.39 mV at ss hot, the same as the healthy
-       part, so the screen is still blind. The patch is not an entry yet, the N-side-only case and the typ and
-       ff hot corners of the weak part were not run, and all of it stands in signoff/pending.
+       commit 5f4ef23, 20 µm boost capacitor): −0.38 and −0.16 mV at ss cold, 0.44 and 0.39 mV at ss hot, the
+       same as the healthy part, so the first-cut screen is blind. A third window design (design note 22:
+       bootstrapped plate reset, 16 µm XBPD, a copy of the p1e path, an RC window of 1.12 to 1.92 ns) was run
+       with ``signoff sim`` on the extracted 20 µm switch. Healthy: 9.96 and 9.05 mV at typ, 11.48 and 9.87 mV
+       at ss cold, 14.53 and 12.99 mV at ss hot. Both capacitors halved: 13.57 and 12.58, 18.51 and 16.88,
+       20.09 and 18.19 mV. N side alone halved: 14.00 and 11.51 mV at ss cold, 16.27 and 14.26 mV at ss hot.
+       A 16 mV threshold caught the weak part at both slow corners and missed the N-side case at ss cold, and
+       at ff hot the first short-track sample collapsed on the bench's 2 ns step (195.9 mV), so the design was
+       not adopted. The patch is not an entry yet, and the screen stands in signoff/pending.
    * - 10
      - The output noise integrated far above the loop crossover on 0.5 pF.
      - 223.9 µV at typ_1p20V_25C (first cut).
@@ -171,15 +177,18 @@ are simulated from their extracted layouts and every other block from the schema
      - The output stage compresses at slow and hot, and the OTA's DC gain is 47 to 52 dB against 66 dB.
      - SFDR 77.4 dB at slow_1p08V_85C (first cut); copy at ff, 1.08 V, 85 °C, wcs passives: 74.9 dB.
      - The gain budget is not restored. The rows hold without it.
-     - SFDR 76.94 dB at slow_1p08V_85C on the extracted switch and array (run C); the same copy crossing gave
-       73.55 dB on the schematic, above the 66 dB row and below the 74 dB stretch row.
+     - SFDR 76.94 dB at slow_1p08V_85C on the extracted switch and array (run C). The crossings run on commit
+       59975b7 (doc/crossings.md, extracted switch and array) gave 73.54 to 97.72 dB at the six crossings,
+       lowest at ff, wcs passives, 1.08 V, 85 °C, above the 66 dB row and below the 74 dB stretch row, and
+       function errors of 1.65 to 3.28 mV against 5 mV.
    * - 14
      - CI would not fit a 2-core machine.
      - 179 CPU-minutes on the first cut's machine; 748 s for one sfdr run of the first cut on this machine.
      - reltol 1e-3, a 2 ns step for stress and a 10 ns limit for droop and sfdr, a shorter stress and offset
        run.
      - 258 CPU-minutes and 35.5 minutes on 8 cores in run C; 227 CPU-minutes and 34.1 minutes in ``bash
-       .ci/run`` on a clean clone of commit 5f4ef23. Open (signoff/pending, ci-budget).
+       .ci/run`` on a clean clone of commit 5f4ef23. After a raised charge tolerance in sfdr and step limits of
+       2 to 10 ns in nine benches (design note 17): @CIFIG@ in run E. Open (signoff/pending, ci-budget).
    * - 15
      - The weak-boost fault could not reach the drawn switch.
      - The planned fault patched the schematic only.
@@ -209,6 +218,18 @@ are simulated from their extracted layouts and every other block from the schema
      - 40 fF on each phase line, 30 fF on each folding node, 50 fF on CMCTRL, 150 fF on the test bus; junction
        areas from the kit's own computation.
      - Run C.
+   * - 20
+     - The corner crossings found the boosted gate drive below its 0.88 VDD budget and the clock gaps over
+       their ranges.
+     - Crossings run on commit 779de2e: gate drive 0.857 to 0.879 VDD at four crossings (bcs capacitors at
+       1.08 V lowest). clockgen_phases at the locked corners: p1 to p2 gap 1.16 to 3.64 ns, p0 1.84 to
+       3.20 ns.
+     - Boost capacitor 23 µm square (0.79 pF), with a gate_drive row in signoff/bootswitch.toml. The RC cells
+       of the gap and of p0 are fed from P1IB through one inverter, and the p2 drivers are wider (design note
+       24). The kit pairs wcs passives with the slow corner, so an RC grows 1.49 times from fast to slow and
+       p0's 1.5 ratio cannot be met.
+     - Crossings run on commit 59975b7: gate drive 0.891 to 0.922 VDD, gap met at every crossing, p0 3.03 and
+       3.04 ns at two crossings. Run E: gap @GAP@ and p0 @P0@ at the locked corners, open in signoff/pending.
 
 A copy with a 1 nA current source from GP to VSS gave a tester droop of 1.11 mV at fast_1p32V_85C on the
 schematic (``signoff sim`` of droop on commit a87adae), against 0.0047 mV for the healthy part in run C, so

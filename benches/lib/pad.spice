@@ -5,35 +5,17 @@
 * a deck cannot instance the kit's pad cells by name. PAD is the unprotected
 * terminal, PADRES the one behind the 587 ohm secondary resistor.
 
+* The pad is modelled without its dantenna diodes to VSS. The kit's darea model
+* steps its stored charge where the junction passes -3nVt (-78 mV at 25 C,
+* -93 mV at 85 C), so every transient in which the test bus falls through that
+* level stops with "timestep too small", whatever the options. The small
+* secondary diode fails at every corner and the primary pair at 85 C. On the
+* inputs, which stay above 0.35 V, the primary pair still stopped one or two
+* of eight sfdr mismatch samples at a clock edge in three runs. Their leakage at
+* 0.6 V is about 2 nA at 25 C and up to 15 nA at 85 C, which drops at most
+* 10 uV across the 587 ohm resistor and the multiplexer, and under 1 uV across
+* the 50 ohm source.
 .subckt padanalog PAD PADRES IOVDD VSS
-
-* ---- Primary clamps -------------------------------------------------------------
-XCP   PAD  CPG  IOVDD IOVDD sg13_hv_pmos w=266.4u l=0.6u ng=40
-XRCP  CPG  IOVDD VSS  rppd w=0.5u l=12.9u b=0                $ 6.77 kohm gate tie
-XCN   PAD  CNG  VSS   VSS   sg13_hv_nmos w=88u l=0.6u ng=20
-XRCN  VSS  CNG  VSS   rppd w=0.5u l=3.54u b=0                $ 1.96 kohm gate tie
-
-* ---- Primary diodes -------------------------------------------------------------
-XDN1  VSS  PAD   dantenna  w=1.26u l=27.78u
-XDN2  VSS  PAD   dantenna  w=1.26u l=27.78u
-XDP1  PAD  IOVDD dpantenna w=1.26u l=27.78u
-XDP2  PAD  IOVDD dpantenna w=1.26u l=27.78u
-
-* ---- Secondary protection -------------------------------------------------------
-XRS   PAD  PADRES VSS rppd w=1u l=2u b=0                     $ 587 ohm
-XDSN  VSS  PADRES dantenna  w=0.64u l=3.1u
-XDSP  PADRES IOVDD dpantenna w=0.64u l=4.98u
-.ends padanalog
-
-* ---- Test-bus pad -----------------------------------------------------------------
-* The same pad without its dantenna diodes to VSS. The kit's darea model steps
-* its stored charge where the junction passes -3nVt (-78 mV at 25 C, -93 mV at
-* 85 C), so every transient in which the test bus falls through that level
-* stops with "timestep too small", whatever the options. The small secondary
-* diode fails at every corner and the primary pair at 85 C. Their modelled
-* leakage at 0.6 V is about 2 nA at 25 C and up to 15 nA at 85 C, which drops
-* at most 10 uV across the 587 ohm resistor and the multiplexer.
-.subckt padanalog_bus PAD PADRES IOVDD VSS
 
 * ---- Primary clamps -------------------------------------------------------------
 XCP   PAD  CPG  IOVDD IOVDD sg13_hv_pmos w=266.4u l=0.6u ng=40
@@ -48,4 +30,4 @@ XDP2  PAD  IOVDD dpantenna w=1.26u l=27.78u
 * ---- Secondary protection -------------------------------------------------------
 XRS   PAD  PADRES VSS rppd w=1u l=2u b=0
 XDSP  PADRES IOVDD dpantenna w=0.64u l=4.98u
-.ends padanalog_bus
+.ends padanalog

@@ -25,7 +25,7 @@ XPDP  VINP  PRESP IOVDD 0 padanalog
 XPDN  VINN  PRESN IOVDD 0 padanalog
 
 * ---- Test bus through the protected pad terminal to the tester -----------------
-XPDT  TPAD  TEST  IOVDD 0 padanalog_bus
+XPDT  TPAD  TEST  IOVDD 0 padanalog
 CTST  TPAD  0     30p
 
 * ---- Converter load -------------------------------------------------------------

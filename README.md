@@ -38,11 +38,11 @@ The blocks are hand-written SPICE, one block a file, listed in the table below.
 
 | Block | File | Contents |
 |---|---|---|
-| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.6 pF boost capacitor, protection device; drawn |
+| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.79 pF boost capacitor, protection device; drawn |
 | holdcap | circuit/holdcap.spice | 2 × 2 pF of 0.25 pF cap_cmim units, common-centroid, dummy ring; drawn |
 | switches | circuit/switches.spice | Bottom-plate, flip (8/16 µm), output-reset and plate-reset switches |
 | clockgen | circuit/clockgen.spice | Non-overlap phases p1, p1e, p2, p0 and the short-track replica |
-| gates | circuit/gates.spice | Inverter, NAND and NOR with stack-node keepers, and the RC delay cell |
+| gates | circuit/gates.spice | Inverter, NAND and NOR with stack-node keepers, and the RC delay cells |
 | ota | circuit/ota.spice | Folded-cascode OTA with PMOS inputs, 1.5 pF on each output, bias from IBIAS |
 | cmfb | circuit/cmfb.spice | Switched-capacitor CMFB to a VDD/2 rppd divider |
 | refs | circuit/refs.spice | VCMI = VDD/4 from an rppd divider |

@@ -72,10 +72,12 @@ the integration method, tolerances or step. The cause is the kit's darea model, 
 diodes: it adds its soft breakdown current (nbv = 48.9) only below −3nVt, so the charge of its 0.7 µs transit
 time steps there. A deck with one diode, a ramp and the pad resistor reproduces it. It passes without tt,
 without the breakdown parameters or without rs, and the dpantenna passes. The small secondary diode fails at
-every corner and the primary pair at 85 °C. The test-bus pad of the benches (padanalog_bus in
-benches/lib/pad.spice) leaves the dantenna diodes out. Their modelled leakage, up to about 15 nA at 85 °C, drops
-at most 10 µV across the pad resistor and the multiplexer. The input pads keep them, since the inputs never
-come near 0 V.
+every corner and the primary pair at 85 °C. The pad model of the benches (padanalog in benches/lib/pad.spice)
+leaves the dantenna diodes out. Their modelled leakage, up to about 15 nA at 85 °C, drops at most 10 µV across
+the pad resistor and the multiplexer. The input pads kept them at first, since the inputs never come near 0 V,
+but after the clock generator changed (design note 24) the primary pair stopped one or two of eight sfdr
+mismatch samples at a clock edge in each of three runs, with "trouble with darea-instance", and the input
+pads lost them too.
 
 ## 9. Non-overlap gap at the slow corner
 
@@ -267,8 +269,11 @@ gate delay grows about three times. The p0 row (2 to 3 ns) allows a ratio of 1.5
 in its path cannot meet it, and the p1 to p2 gap (1 to 2 ns) allows a ratio of 2 only if the gates carry less
 than a fifth of it at fast. The RC cells were moved from P1I to P1IB and given one inverter in place of two,
 the NOR that starts p2 and the P2B driver were widened, and the capacitors were set for 1 ns and 2 ns at
-fast. The gap is then 1.02 to 2.18 ns and p0 2.04 to 3.22 ns (clockgen_phases, schematic), against 1.16 to
-3.64 ns and 1.84 to 3.20 ns before. Two other timers were tried and not adopted. A ramp discharged by an
+fast. The gap was then 1.02 to 2.18 ns and p0 2.04 to 3.22 ns (clockgen_phases, schematic), against 1.16 to
+3.64 ns and 1.84 to 3.20 ns before. That version widened XN1 to drive the RC cells, so P1 fell faster, and the
+noise bench then stopped with "timestep too small" at VINP at the first hold in the whole circuit at
+typ_1p20V_25C. A copy of XN1 (XN1D) now drives the RC cells and XN1 is back at its first size, so P1 falls as
+before and the noise bench runs. The gap is 1.02 to 2.25 ns and p0 2.01 to 3.56 ns. Two other timers were tried and not adopted. A ramp discharged by an
 IBIAS mirror (C times VDD over I is nearly flat over the kit's corners) gave a gap of 1.32 to 2.46 ns and
 p0 of 2.67 to 4.68 ns, because the ramp itself still grew 1.4 times from fast to slow and its slow slope put
 about 0.6 ns of detector delay into the slow corner. An inverter skewed to trip near the PMOS threshold gave
