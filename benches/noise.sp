@@ -19,6 +19,9 @@ VCSN  CSGN 0 dc 0
 set num_threads=1
 
 * ---- Settled transient ----------------------------------------------------------
+* The operating point starts with gmin stepping, as in the pm bench. From a plain
+* Newton start the transient stopped at the first hold at VINP.
+option noopiter
 tran 2n 4.5u 0 5n
 let last = length(time) - 1
 let stopped = time[last]
