@@ -124,7 +124,7 @@ schematic, and each one that held is covered by a bench of the project's own con
 The first circuit (commit 1ea30ab) was reviewed by reading its netlists, benches and run logs and by a whole
 sign-off run, and the plan for the drawn core was read against it. Each finding is listed below with the run
 before, the fix and the run after. Run C is ``make test`` on commit a87adae, and run E is ``bash .ci/run`` on a
-clean clone of commit 4a1c72b. In both, bootswitch and holdcap are simulated from their extracted layouts and
+clean clone of commit 61bd6d6. In both, bootswitch and holdcap are simulated from their extracted layouts and
 every other block from the schematic.
 
 .. list-table::
@@ -143,7 +143,8 @@ every other block from the schematic.
      - Two short-window replicas were tried (design note 22). Neither was adopted: in a reduced deck the
        weak part at slow and cold read below the healthy part at fast, and in the whole circuit the second gave
        37 mV healthy errors.
-     - Not fixed. Healthy errors (P, N) on the extracted switch in run E: @HEALTHY@.
+     - Not fixed. Healthy errors (P, N) on the extracted switch in run E: 0.24 and 0.00 mV at typ, 0.56 and 0.69 mV at ss cold, 0.64 and 0.58 mV at ss hot, 0.93 and 0.15 mV
+       at ff hot (margins 2.07 to 2.76 mV, 23 µm boost capacitor).
        With the weak boost patch applied to schematic and layout (``signoff sim`` of bootcheck on a copy of
        commit 5f4ef23, 20 µm boost capacitor): −0.38 and −0.16 mV at ss cold, 0.44 and 0.39 mV at ss hot, the
        same as the healthy part, so the first-cut screen is blind. A third window design (design note 22:
@@ -159,13 +160,14 @@ every other block from the schematic.
      - 223.9 µV at typ_1p20V_25C (first cut).
      - 1.5 pF cap_cmim on each OTA output and 8/16 µm flip switches; the bench prints the five largest
        contributions.
-     - 131.75 µV (OTA 110.6 µV, sampled 71.6 µV) in run C.
+     - 131.75 µV (OTA 110.6 µV, sampled 71.6 µV) in run C, and 131.74 µV in run E.
    * - 11
      - Floating stack nodes and the protection device exceeded the device rating.
      - 1.437 V at typ_1p20V_25C and 1.538 V at fast_1p32V_85C (first cut).
      - Stack-node keepers, XMPR 4 µm with XMOFF 0.3 µm, a slow P1 rise, edge-rate loads on eight clock nodes
        (design notes 13 to 15 and 21). Power-up is left out of the figure and printed beside it.
-     - Met at typ, ss cold and ss hot (1.340, 1.264, 1.198 V); 1.4695 V at fast_1p32V_85C, open, run C.
+     - Met at typ, ss cold and ss hot (1.340, 1.264, 1.198 V); 1.4695 V at fast_1p32V_85C, open, run C. Run E:
+       1.339, 1.285 and 1.214 V met, 1.4685 V at fast_1p32V_85C (Vgd of XMNA in XTR), open.
    * - 12
      - Benches rested on ngspice's transient fallback; droop_mismatch sample 7 and pm at slow and cold gave
        no value.
@@ -188,7 +190,8 @@ every other block from the schematic.
        run.
      - 258 CPU-minutes and 35.5 minutes on 8 cores in run C; 227 CPU-minutes and 34.1 minutes in ``bash
        .ci/run`` on a clean clone of commit 5f4ef23. After a raised charge tolerance in sfdr and step limits of
-       2 to 10 ns in nine benches (design note 17): @CIFIG@ in run E. Open (signoff/pending, ci-budget).
+       2 to 10 ns in nine benches (design note 17): 140 CPU-minutes and 19.4
+       minutes in run E, within the budget. The weak-boost fault, once an entry, adds about 25 CPU-minutes.
    * - 15
      - The weak-boost fault could not reach the drawn switch.
      - The planned fault patched the schematic only.
@@ -229,7 +232,8 @@ every other block from the schematic.
        24). The kit pairs wcs passives with the slow corner, so an RC grows 1.49 times from fast to slow and
        p0's 1.5 ratio cannot be met.
      - Crossings run on commit 59975b7: gate drive 0.891 to 0.922 VDD, gap met at every crossing, p0 3.03 and
-       3.04 ns at two crossings. Run E: gap @GAP@ and p0 @P0@ at the locked corners, open in signoff/pending.
+       3.04 ns at two crossings. Run E: gap 1.02 to 2.25 ns and p0 2.01 to 3.56 ns at the locked corners, with XN1D
+       (design note 24), open in signoff/pending.
 
 A copy with a 1 nA current source from GP to VSS gave a tester droop of 1.11 mV at fast_1p32V_85C on the
 schematic (``signoff sim`` of droop on commit a87adae), against 0.0047 mV for the healthy part in run C, so

@@ -58,11 +58,11 @@ boost capacitor's top plate and substrate ties beside the NMOS row. The array is
 core of circuit/holdcap.spice inside its ring of 20 dummies, with GP and GN routed alike. Each has its own
 configuration of kind analog (signoff/bootswitch.toml, signoff/holdcap.toml), and every bench of
 signoff/agahold.toml simulates both from their extracted layouts. The figures of the drawn blocks alone are
-given below, from `signoff run` of each configuration in run D (section 3).
+given below, from `signoff run` of each configuration in run E (section 3).
 
 | Block | Area | DRC, LVS | Own row | LU.b margin | Metal1 margin | Metal2 to 5 margin |
 |---|---|---|---|---|---|---|
-| bootswitch | 1478 µm² | clean, match | Ron 84.9 to 137.7 Ω (≤ 150 Ω) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
+| bootswitch | 1578 µm² | clean, match | Ron 80.9 to 128.5 Ω (≤ 150 Ω), gate drive 0.887 to 0.916 VDD (≥ 0.88) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
 | holdcap | 18875 µm² | clean, match | P/N ratio 1.00031 to 1.00037 | no N+ area | no wide line | 1.40 µm |
 
 Neither cell uses TopMetal2, so layout/rule_margins.py checks that rule only in its own tests. The layouts are
@@ -87,8 +87,8 @@ The top-level ports are listed below. Digital inputs are VDD-domain levels.
 
 ## 3. Results
 
-Run D is `bash .ci/run` on a clean clone of commit 5f4ef23, with an empty HOME, which runs the pytest cases
-and `signoff run` on every configuration in signoff/. In every figure of run D the bootswitch and holdcap
+Run E is `bash .ci/run` on a clean clone of commit 61bd6d6, with an empty HOME, which runs the pytest cases
+and `signoff run` on every configuration in signoff/. In every figure of run E the bootswitch and holdcap
 blocks come from their extracted layouts and all other blocks from the schematic (circuit/*.spice, with
 estimated wire loads). The table gives each row's figure at typ_1p20V_25C (typ), slow_1p08V_m40C (ss cold),
 slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
@@ -96,42 +96,46 @@ slow_1p08V_85C (ss hot) and fast_1p32V_85C (ff hot).
 | Row | Limit | typ | ss cold | ss hot | ff hot | Status |
 |---|---|---|---|---|---|---|
 | function_typ | ≤ 5 mV | 1.95 | | | | met |
-| function | ≤ 5 mV | 1.95 | 1.94 | 3.00 | 2.66 | met |
-| startup | ≤ 5 mV | 1.93 | 1.94 | 3.00 | 2.58 | met |
-| sfdr | ≥ 66 dB | 94.45 | 94.72 | 76.96 | 90.24 | met |
-| sfdr_mismatch (8 samples) | ≥ 66 dB | 93.44 worst | | | | met |
-| sfdr_stretch | ≥ 74 dB | 94.45 | 94.72 | 76.96 | 90.24 | stretch, met |
-| noise | ≤ 150 µV | 131.75 | | | | met |
-| settling | ≤ 0.25 mV | | 0.0018 | 0.0070 | | met |
+| function | ≤ 5 mV | 1.95 | 1.95 | 3.02 | 2.68 | met |
+| startup | ≤ 5 mV | 1.93 | 1.95 | 3.02 | 2.60 | met |
+| sfdr | ≥ 66 dB | 94.42 | 94.60 | 76.70 | 90.07 | met |
+| sfdr_mismatch (8 samples) | ≥ 66 dB | 92.90 worst | | | | met |
+| sfdr_stretch | ≥ 74 dB | 94.42 | 94.60 | 76.70 | 90.07 | stretch, met |
+| noise | ≤ 150 µV | 131.74 | | | | met |
+| settling | ≤ 0.25 mV | | 0.0017 | 0.0067 | | met |
 | droop | ≤ 1 mV | | | | 0.0047 | met |
-| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0078 worst | met |
-| pm_load | ≥ 60° | 91.9 | 77.1 | 98.1 | 88.7 | met |
-| pm_pad | ≥ 45° | 105.4 | 89.6 | 110.9 | 102.0 | met |
+| droop_mismatch (8 samples) | ≤ 1 mV | | | | 0.0114 worst | met |
+| pm_load | ≥ 60° | 91.9 | 77.2 | 98.1 | 88.7 | met |
+| pm_pad | ≥ 45° | 105.4 | 89.8 | 110.9 | 102.0 | met |
 | pm_cm | ≥ 45° | 80.4 | 82.1 | 78.6 | 81.4 | met |
-| stress | ≤ 1.37 V | 1.340 | 1.264 | 1.198 | 1.470 | open at ff hot |
-| power | ≤ 0.8 mW | 0.155 | | | | met |
-| bootcheck margin | ≥ 0 mV | 2.67 | 2.61 | 2.56 | 2.03 | met, screen open |
-| offset (30 samples) | σ ≤ 2 mV | 1.62 | | | | stretch, met |
-| p1e_lead | 0.5 to 1 ns | 0.61 | 0.75 | 0.74 | 0.51 | met |
-| nonoverlap | 1 to 2 ns | 1.75 | 3.64 | 3.39 | 1.16 | open at ss |
-| p1e_after_p2 | ≥ 0 ns | 1.15 | 1.86 | 1.75 | 0.85 | met |
-| p1_after_p2 | ≥ 0 ns | 1.44 | 2.34 | 2.25 | 1.04 | met |
-| p0_length | 2 to 3 ns | 2.39 | 3.20 | 3.14 | 1.84 | open |
-| short_window | 0.5 to 2 ns | 6.99 | 124.7 | 23.8 | 2.15 | open |
+| stress | ≤ 1.37 V | 1.339 | 1.285 | 1.214 | 1.469 | open at ff hot |
+| power | ≤ 0.8 mW | 0.156 | | | | met |
+| bootcheck margin | ≥ 0 mV | 2.76 | 2.31 | 2.36 | 2.07 | met, screen open |
+| offset (30 samples) | σ ≤ 2 mV | 1.72 | | | | stretch, met |
+| p1e_lead | 0.5 to 1 ns | 0.68 | 0.85 | 0.83 | 0.56 | met |
+| nonoverlap | 1 to 2 ns | 1.40 | 2.25 | 2.09 | 1.02 | open at ss |
+| p1e_after_p2 | ≥ 0 ns | 1.31 | 2.28 | 2.12 | 0.91 | met |
+| p1_after_p2 | ≥ 0 ns | 1.60 | 2.76 | 2.62 | 1.10 | met |
+| p0_length | 2 to 3 ns | 2.55 | 3.56 | 3.38 | 2.01 | open at ss |
+| short_window | 0.5 to 2 ns | 7.10 | 124.9 | 24.0 | 2.24 | open |
 | model | ≤ 1 mV | | | | | not built |
 | sequencer rows | | | | | | not built |
 
 The bootcheck row is met by every healthy part, but its short window is still the first cut's, which cannot
 tell a half-value boost capacitor from a healthy one, so the planted weak boost capacitor is written
-(tests/faults/weak_boost.patch) and not yet an entry. The noise figure is an estimate from .noise of the held
+(tests/faults/weak_boost.patch) and not yet an entry. Three replacement windows were tried (design note 22).
+The clock gaps and p0 cannot hold their ranges with RC timing on this kit, whose corners pair the large
+passives with the slow transistors (design note 24). The noise figure is an estimate from .noise of the held
 state plus 2kT/(β·Cs), as ngspice has no periodic noise analysis. The reasons for every open row stand in
 signoff/pending, which `make test` prints, and the design failures met on the way in doc/design_notes.md.
 
 Two runs outside CI are recorded as well. A copy with a 1 nA current source from GP to VSS gave a tester droop
 of 1.11 mV at fast_1p32V_85C (`signoff sim` of droop with `--schematic` on commit a87adae), so the droop
-screen catches a leaking plate. The corner crossings are recorded in doc/crossings.md by `make crossings`.
+screen catches a leaking plate. The corner crossings, with sfdr at each of them, are recorded in
+doc/crossings.md by `make crossings` (run on commit 59975b7, before the last clock generator and bench pad
+changes).
 
-The plots below are made by doc/plots.py from run D: the held error over the input staircase at each corner,
+The plots below are made by doc/plots.py from run E: the held error over the input staircase at each corner,
 the spectrum of the 64-sample record at typ, and the loop gains at typ.
 
 ![Held error](doc/function.png)
@@ -140,28 +144,27 @@ the spectrum of the 64-sample record at typ, and the loop gains at typ.
 
 ### 3.1 Simulation time
 
-Run D took 34.1 minutes and 227 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes aimed
-at, so a machine with 2 cores would need nearly two hours. It ends SIGNOFF OPEN for agahold and SIGNOFF PASS
-for bootswitch and holdcap. The time of each bench in run D is given below, summed over its runs. Two
-bootcheck runs outside CI shared the machine with it for 13 minutes, so these sums are a few percent high.
+Run E took 19.4 minutes and 140 CPU-minutes on 8 cores, within the 30 minutes and 180 CPU-minutes aimed at,
+so a machine with 2 cores needs about 70 minutes. It ends SIGNOFF OPEN for agahold and SIGNOFF PASS for
+bootswitch and holdcap. The weak boost capacitor is not an entry yet; as one, it would rerun bootcheck at four
+corners, about 25 CPU-minutes more. The time of each bench in run E is given below, summed over its runs,
+from the start of each deck to the end of its log.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 77.5 | 387 |
-| bootcheck | 4 | 42.9 | 644 |
-| droop | 9 | 39.7 | 265 |
-| stress | 4 | 21.3 | 320 |
-| startup | 4 | 16.7 | 250 |
-| offset | 30 | 15.3 | 31 |
-| pm | 4 | 13.9 | 208 |
-| function | 4 | 9.9 | 149 |
-| settling | 2 | 4.7 | 141 |
-| power | 1 | 2.6 | 159 |
-| clockgen_phases | 4 | 1.7 | 25 |
-| noise | 1 | 1.3 | 78 |
+| sfdr | 12 | 36.2 | 181 |
+| droop | 9 | 28.7 | 191 |
+| bootcheck | 4 | 24.9 | 374 |
+| stress | 4 | 12.2 | 183 |
+| offset | 30 | 11.0 | 22 |
+| pm | 4 | 8.4 | 126 |
+| startup | 4 | 7.7 | 116 |
+| function | 4 | 4.7 | 70 |
+| power | 1 | 1.5 | 92 |
+| settling | 2 | 1.4 | 41 |
+| clockgen_phases | 4 | 1.1 | 16 |
+| noise | 1 | 0.6 | 36 |
 | bootswitch and holdcap configurations, with the layout fault | | about 1.5 | |
-
-The budget miss stands in signoff/pending (ci-budget).
 
 ## 4. Running
 
