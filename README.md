@@ -132,8 +132,9 @@ signoff/pending, which `make test` prints, and the design failures met on the wa
 Two runs outside CI are recorded as well. A copy with a 1 nA current source from GP to VSS gave a tester droop
 of 1.11 mV at fast_1p32V_85C (`signoff sim` of droop with `--schematic` on commit a87adae), so the droop
 screen catches a leaking plate. The corner crossings, with sfdr at each of them, are recorded in
-doc/crossings.md by `make crossings` (run on commit 59975b7, before the last clock generator and bench pad
-changes).
+doc/crossings.md by `make crossings` (run on commit ab181e9). Its sfdr run at one crossing stopped in the
+input pad's diode model, so that run keeps no sfdr figure, and the run on commit 59975b7 gave 73.54 to
+97.72 dB at all six crossings.
 
 The plots below are made by doc/plots.py from run E: the held error over the input staircase at each corner,
 the spectrum of the 64-sample record at typ, and the loop gains at typ.

@@ -26,11 +26,11 @@ The run that gave every figure below is described in the table below.
 | Item | Value |
 |---|---|
 | Command | `signoff run -j 4 signoff/crossings/agahold_crossings.toml` |
-| Commit at the start of the run | 59975b7 |
+| Commit at the start of the run | ab181e9 |
 | Verdict | FAIL |
-| CPU time, whole run (user + system) | 2030 s |
+| CPU time, whole run (user + system) | 2127 s |
 
-The input files had the states below, against commit 59975b7.
+The input files had the states below, against commit ab181e9.
 
 | File | State |
 |---|---|
@@ -84,18 +84,18 @@ Each row's figure at each crossing is given in the table below. A figure outside
 
 | Row | Figure | Limit | slow_1p32V_m40C | fast_1p08V_85C | slow_bcsrc_1p08V_m40C | slow_bcsrc_1p08V_85C | fast_wcsrc_1p32V_85C | fast_wcsrc_1p08V_85C | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function | `function.max_error_mv` | ≤ 5 mV | 1.646 | 3.225 | 2.07 | 3.276 | 2.37 | 3.007 | pass |
-| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | 97.72 | 77.12 | 91.67 | 80.04 | 92.3 | 73.54 | pass |
-| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | 97.72 | 77.12 | 91.67 | 80.04 | 92.3 | 73.54 (missed) | not judged |
-| pm_load | `pm.load_deg` | ≥ 60 deg | 95.58 | 89.96 | 73.29 | 96.85 | 89.19 | 90.57 | pass |
-| pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.7 | 103.2 | 85.71 | 110 | 102.7 | 104.1 | pass |
+| function | `function.max_error_mv` | ≤ 5 mV | 1.648 | 3.226 | 2.07 | 3.283 | 2.368 | 3.008 | pass |
+| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | no value | no value | no value | no value | no value | no value | error |
+| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | no value | no value | no value | no value | no value | no value | not judged |
+| pm_load | `pm.load_deg` | ≥ 60 deg | 95.57 | 89.96 | 73.21 | 96.85 | 89.19 | 90.57 | pass |
+| pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.7 | 103.2 | 85.75 | 110 | 102.7 | 104.1 | pass |
 | pm_cm | `pm.cm_deg` | ≥ 45 deg | 79.75 | 80.28 | 80.03 | 75.85 | 82.93 | 82.15 | pass |
-| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.7559 | 0.5792 | 0.6514 | 0.6308 | 0.7306 | 0.7867 | pass |
-| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.57 | 1.191 | 1.712 | 1.598 | 1.357 | 1.564 | pass |
-| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.399 | 1.102 | 1.83 | 1.706 | 1.139 | 1.366 | pass |
-| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 1.849 | 1.588 | 2.743 | 2.633 | 1.42 | 1.846 | pass |
-| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 3.032 (missed) | 2.088 | 2.209 | 2.091 | 2.986 | 3.042 (missed) | fail |
-| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 11.69 (missed) | 4.664 (missed) | 105.9 (missed) | 20.32 (missed) | 2.591 (missed) | 5.498 (missed) | fail |
+| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.7815 | 0.5952 | 0.6089 | 0.5957 | 0.7619 | 0.8101 | pass |
+| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.587 | 1.208 | 1.784 | 1.669 | 1.361 | 1.576 | pass |
+| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.436 | 1.135 | 1.878 | 1.754 | 1.165 | 1.4 | pass |
+| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 1.727 | 1.403 | 2.333 | 2.225 | 1.379 | 1.688 | pass |
+| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 2.99 | 2.123 | 2.57 | 2.444 | 2.922 | 3.034 (missed) | fail |
+| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 11.79 (missed) | 4.684 (missed) | 106 (missed) | 20.39 (missed) | 2.609 (missed) | 5.52 (missed) | fail |
 | ron | `bootswitch_ron.ron_ohm` | ≤ 150 ohm | 69.91 | 111 | 128 | 135 | 78.98 | 106.9 | pass |
 | gate_drive | `bootswitch_drive.drive_ratio` | ≥ 0.88 | 0.9219 | 0.8911 | 0.8989 | 0.8989 | 0.903 | 0.9089 | pass |
 | ratio | `holdcap_ratio.ratio` | 0.999 to 1.001 | 1 | 1 | 1 | 1 | 1 | 1 | pass |
@@ -106,15 +106,25 @@ The rows below missed their limit or gave no figure at a crossing.
 
 | Row | Corner | Figure | Reason |
 |---|---|---|---|
-| sfdr_stretch | fast_wcsrc_1p08V_85C | 73.54 | limit ≥ 74 dB |
-| p0_length | slow_1p32V_m40C | 3.032 | limit 2 to 3 ns |
-| p0_length | fast_wcsrc_1p08V_85C | 3.042 | limit 2 to 3 ns |
-| short_window | slow_1p32V_m40C | 11.69 | limit 0.5 to 2 ns |
-| short_window | fast_1p08V_85C | 4.664 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_m40C | 105.9 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_85C | 20.32 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p32V_85C | 2.591 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p08V_85C | 5.498 | limit 0.5 to 2 ns |
+| sfdr | slow_1p32V_m40C | no value | Error: incomplete or empty netlist |
+| sfdr | fast_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
+| sfdr | slow_bcsrc_1p08V_m40C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
+| sfdr | slow_bcsrc_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
+| sfdr | fast_wcsrc_1p32V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
+| sfdr | fast_wcsrc_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
+| sfdr_stretch | slow_1p32V_m40C | no value | Error: incomplete or empty netlist |
+| sfdr_stretch | fast_1p08V_85C | no value | the bench did not run |
+| sfdr_stretch | slow_bcsrc_1p08V_m40C | no value | the bench did not run |
+| sfdr_stretch | slow_bcsrc_1p08V_85C | no value | the bench did not run |
+| sfdr_stretch | fast_wcsrc_1p32V_85C | no value | the bench did not run |
+| sfdr_stretch | fast_wcsrc_1p08V_85C | no value | the bench did not run |
+| p0_length | fast_wcsrc_1p08V_85C | 3.034 | limit 2 to 3 ns |
+| short_window | slow_1p32V_m40C | 11.79 | limit 0.5 to 2 ns |
+| short_window | fast_1p08V_85C | 4.684 | limit 0.5 to 2 ns |
+| short_window | slow_bcsrc_1p08V_m40C | 106 | limit 0.5 to 2 ns |
+| short_window | slow_bcsrc_1p08V_85C | 20.39 | limit 0.5 to 2 ns |
+| short_window | fast_wcsrc_1p32V_85C | 2.609 | limit 0.5 to 2 ns |
+| short_window | fast_wcsrc_1p08V_85C | 5.52 | limit 0.5 to 2 ns |
 
 The run's checks that did not pass: spec.
 
@@ -124,10 +134,10 @@ The wall time of each simulation is given in the table below (from its deck to t
 
 | Bench | slow_1p32V_m40C (s) | fast_1p08V_85C (s) | slow_bcsrc_1p08V_m40C (s) | slow_bcsrc_1p08V_85C (s) | fast_wcsrc_1p32V_85C (s) | fast_wcsrc_1p08V_85C (s) |
 |---|---|---|---|---|---|---|
-| function | 67 | 59 | 61 | 83 | 74 | 66 |
-| pm | 95 | 88 | 151 | 72 | 87 | 79 |
-| sfdr | 187 | 178 | 149 | 138 | 162 | 151 |
-| clockgen_phases | 13 | 12 | 13 | 12 | 13 | 13 |
-| bootswitch_ron | 0 | 0 | 0 | 0 | 0 | 0 |
-| bootswitch_drive | 0 | 0 | 0 | 0 | 0 | 0 |
+| function | 74 | 68 | 61 | 70 | 71 | 63 |
+| pm | 121 | 93 | 160 | 85 | 115 | 116 |
+| sfdr | 148 | 149 | 147 | 135 | 179 | 164 |
+| clockgen_phases | 14 | 14 | 15 | 18 | 15 | 14 |
+| bootswitch_ron | 0 | 0 | 0 | 0 | 0 | 1 |
+| bootswitch_drive | 1 | 0 | 1 | 1 | 1 | 1 |
 | holdcap_ratio | 0 | 0 | 0 | 0 | 0 | 0 |
