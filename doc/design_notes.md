@@ -77,7 +77,9 @@ leaves the dantenna diodes out. Their modelled leakage, up to about 15 nA at 85 
 the pad resistor and the multiplexer. The input pads kept them at first, since the inputs never come near 0 V,
 but after the clock generator changed (design note 24) the primary pair stopped one or two of eight sfdr
 mismatch samples at a clock edge in each of three runs, with "trouble with darea-instance", and the input
-pads lost them too.
+pads lost them too. The dpantenna diodes stay. In the crossings run on commit ab181e9 the secondary one of an input pad
+stopped the sfdr run at slow_1p32V_m40C with "trouble with dparea-instance", so the kit's pad diode models
+are still a source of such stops.
 
 ## 9. Non-overlap gap at the slow corner
 
