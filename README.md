@@ -145,8 +145,10 @@ the spectrum of the 64-sample record at typ, and the loop gains at typ.
 
 ### 3.1 Simulation time
 
-Run E took 19.4 minutes and 140 CPU-minutes on 8 cores, within the 30 minutes and 180 CPU-minutes aimed at,
-so a machine with 2 cores needs about 70 minutes. It ends SIGNOFF OPEN for agahold and SIGNOFF PASS for
+Run E took 19.4 minutes and 140 CPU-minutes on 8 cores. `time bash .ci/run` on a clean clone of commit
+48f3e8e, whose circuits and benches are those of run E, took 22.8 minutes and 165 CPU-minutes (user 164.4,
+system 0.8) on the same machine, shared with nothing else of this project, and ended the same way. Both are
+within the 30 minutes and 180 CPU-minutes aimed at, so a machine with 2 cores needs about 85 minutes. It ends SIGNOFF OPEN for agahold and SIGNOFF PASS for
 bootswitch and holdcap. The weak boost capacitor is not an entry yet; as one, it would rerun bootcheck at four
 corners, about 25 CPU-minutes more. The time of each bench in run E is given below, summed over its runs,
 from the start of each deck to the end of its log.
