@@ -58,5 +58,8 @@ crossings: $(LAYOUT)
 # ---- Sequencer image for the test-mode benches ---------------------------------
 include rtl/sequencer.mk
 
+# ---- Fitted parameters of the real-number model, outside CI --------------------
+include model/model.mk
+
 clean:
 	rm -rf build

@@ -11,11 +11,12 @@
 * The first sequence reads OUTP at +0.5 V and OUTN at -0.5 V, so each switch is
 * judged with its own input at 0.85 V, where its body effect is largest. The
 * input changes in the hold between the two parts. The second sequence is at
-* mid-scale.
+* mid-scale. Each START pulse lies two clock periods ahead of its sequence's
+* first CLK fall, for the sequencer's synchronisers.
 VINP SRCP 0 pwl(0 0.85 14.30u 0.85 14.31u 0.35 27.80u 0.35 27.81u 0.6)
 VINN SRCN 0 pwl(0 0.35 14.30u 0.35 14.31u 0.85 27.80u 0.85 27.81u 0.6)
-VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0
-+ 28.1u 0 28.101u {vdd} 28.6u {vdd} 28.601u 0)
+VSTA STASRC 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.6u {vdd} 0.601u 0
++ 27.1u 0 27.101u {vdd} 27.6u {vdd} 27.601u 0)
 
 .control
 set num_threads=1

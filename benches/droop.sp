@@ -10,7 +10,7 @@
 * ---- Full-scale DC input and start -----------------------------------------------
 VINP SRCP 0 0.85
 VINN SRCN 0 0.35
-VSTA STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0)
+VSTA STASRC 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.6u {vdd} 0.601u 0)
 
 .control
 set num_threads=1

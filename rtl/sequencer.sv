@@ -40,6 +40,9 @@ module sequencer (
     logic [3:0] count,  count_next;
     logic       selected;
 
+    logic       start_meta,   start_sync;
+    logic       test_en_meta, test_en_sync;
+
     // ---- Next state ---------------------------------------------------------
 
     always_comb begin
@@ -50,7 +53,7 @@ module sequencer (
         case (state)
             IDLE: begin
                 count_next = '0;
-                if (start) begin
+                if (start_sync) begin
                     state_next = SAMPLE;
                     side_next  = POSITIVE;
                 end
@@ -103,7 +106,7 @@ module sequencer (
             end
         endcase
 
-        if (!test_en) begin
+        if (!test_en_sync) begin
             state_next = IDLE;
             side_next  = POSITIVE;
             count_next = '0;
@@ -111,6 +114,25 @@ module sequencer (
     end
 
     assign selected = state_next != IDLE && state_next != HANDOVER;
+
+    // ---- Synchronisers -------------------------------------------------------
+
+    // START and TEST_EN come from the tester, asynchronous to CLK. Each passes
+    // two flip-flops on the state registers' edge, so a sequence starts two
+    // clock periods after START is first sampled.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_meta   <= 1'b0;
+            start_sync   <= 1'b0;
+            test_en_meta <= 1'b0;
+            test_en_sync <= 1'b0;
+        end else begin
+            start_meta   <= start;
+            start_sync   <= start_meta;
+            test_en_meta <= test_en;
+            test_en_sync <= test_en_meta;
+        end
+    end
 
     // ---- Registers on the falling edge --------------------------------------
 

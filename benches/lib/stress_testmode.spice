@@ -7,8 +7,9 @@
 .include testmode.spice
 
 * ---- Full-scale DC input and start -------------------------------------------
-* One START pulse across the CLK fall at 1.25 us starts the sequence. The
-* handover from OUTP to OUTN is at 14.25 us.
+* One START pulse across the CLK fall at 0.25 us starts the sequence at the
+* fall at 1.25 us, after the sequencer's synchronisers. The handover from OUTP
+* to OUTN is at 14.25 us.
 VINP  SRCP   0 0.85
 VINN  SRCN   0 0.35
-VSTA  STASRC 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.6u {vdd} 1.601u 0)
+VSTA  STASRC 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.6u {vdd} 0.601u 0)
