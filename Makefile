@@ -61,5 +61,8 @@ include rtl/sequencer.mk
 # ---- Fitted parameters of the real-number model, outside CI --------------------
 include model/model.mk
 
+# ---- Records too long for CI, through the model --------------------------------
+include model/records.mk
+
 clean:
 	rm -rf build

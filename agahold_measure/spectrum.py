@@ -91,3 +91,31 @@ def harmonic_dbc(samples, signal_bin, order):
     if amplitude[harmonic] == 0.0:
         raise MeasureError(f"harmonic {order} bin {harmonic} is empty")
     return 20.0 * math.log10(amplitude[harmonic] / amplitude[index])
+
+
+def largest_spur_bin(samples, signal_bin=None):
+    length, amplitude = _spectrum(samples)
+    index = _signal_index(length, amplitude, signal_bin)
+
+    spurs = amplitude.copy()
+    spurs[index] = 0.0
+    spur = int(numpy.argmax(spurs))
+    if spurs[spur] == 0.0:
+        raise MeasureError("record holds no spur to compare with")
+    return spur
+
+
+def sndr_db(samples, signal_bin=None):
+    length, amplitude = _spectrum(samples)
+    index = _signal_index(length, amplitude, signal_bin)
+
+    # Noise and distortion are the AC power less the signal's (Parseval), so
+    # the Nyquist bin needs no special weight.
+    record = numpy.asarray(samples, dtype=float)
+    total = float(numpy.mean((record - record.mean()) ** 2))
+    nyquist = length % 2 == 0 and index == length // 2
+    signal = amplitude[index] ** 2 * (1.0 if nyquist else 0.5)
+    rest = total - signal
+    if rest <= 0.0:
+        raise MeasureError("record holds no noise or distortion")
+    return 10.0 * math.log10(signal / rest)
