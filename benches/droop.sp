@@ -17,6 +17,12 @@ set num_threads=1
 save v(outp) v(outn) v(test) v(freeze) v(vdd)
 tran 10n 23.5u
 
+* ---- Record for the datasheet -----------------------------------------------------
+let outdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata droop.txt outdiff v(test) v(freeze)
+
 * ---- Extended holds --------------------------------------------------------------
 * The first and third FREEZE pulses extend the ordinary samples of OUTP and
 * OUTN. Each hold starts on the CLK fall that raises FREEZE, and the window runs

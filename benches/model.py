@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import re
 import resource
 import shutil
@@ -14,7 +13,8 @@ from pathlib import Path
 
 import numpy
 
-ROOT = Path.cwd()
+from netlist import ROOT, SPICE_ERROR, TOP_FILE, BenchError, cards, environment, top_cell
+
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
@@ -22,8 +22,6 @@ import fit  # noqa: E402
 # ---- Project files -----------------------------------------------------------
 
 LIB = ROOT / "benches" / "lib"
-TOP_FILE = ROOT / "circuit" / "agahold.spice"
-TOP_CELL = "agahold"
 MODEL = ROOT / "model" / "agahold_model.sv"
 
 # ---- Timing ------------------------------------------------------------------
@@ -61,49 +59,6 @@ COMPARE_STOP = (COMPARE_TRACKS[-1] + 1) * PERIOD
 RON_DROP = 0.01
 RON_LOW, RON_HIGH = 0.33, 0.87
 RON_VDD_STEP = 0.06
-
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
-                         r"timestep too small|no such (command|vector)|is not a valid .* line, ignored|"
-                         r"undefined parameter|unable to open|too (few|many) parameters for subcircuit|"
-                         r"^warning: ((upper|lower) limit|ic on non-existent node)", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-# ---- SPICE reading -----------------------------------------------------------
-
-def cards(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s+(\$\s|\$$|;).*", "", raw.strip())
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"{path}: a continuation line has no line to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def top_cell():
-    lines, inside = [], False
-    for line in cards(TOP_FILE):
-        words = line.split()
-        inside = inside or words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == TOP_CELL
-        if inside:
-            lines.append(line)
-            if words[0].lower() == ".ends":
-                return lines
-    raise BenchError(f"{TOP_FILE} holds no complete .subckt {TOP_CELL}")
-
 
 def inline(path, parents=()):
     # The cells come from $SIGNOFF_NETLIST, so the top file gives only its own
@@ -392,13 +347,6 @@ def parameter_file(path, corner, values, residuals):
         note = f"  # {residuals[name]}" if name in residuals else ""
         lines.append(f"{name:<22} {value:.6g}{note}")
     path.write_text("\n".join(lines) + "\n")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
 
 
 def main():

@@ -11,12 +11,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlist import ROOT, SPICE_ERROR, TOP_CELL, TOP_FILE, BenchError, cards, environment, top_cell
+
 # ---- Project files -----------------------------------------------------------
 
-ROOT = Path.cwd()
 LIB = ROOT / "benches" / "lib"
-TOP_FILE = ROOT / "circuit" / "agahold.spice"
-TOP_CELL = "agahold"
 SEQUENCER = ROOT / "build" / "sequencer.vvp"
 SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 
@@ -47,36 +46,7 @@ JUNCTION_PAIRS = {"vgb": ("g", "b"), "vdb": ("d", "b"), "vsb": ("s", "b")}
 
 # ---- ngspice -----------------------------------------------------------------
 
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
-                         r"timestep too small|no such (command|vector)|is not a valid .* line, ignored|"
-                         r"undefined parameter|unable to open|too (few|many) parameters for subcircuit|"
-                         r"^warning: ((upper|lower) limit|ic on non-existent node)", re.I)
 SAVE_CHUNK = 8
-
-
-class BenchError(Exception):
-    pass
-
-
-# ---- SPICE reading -----------------------------------------------------------
-
-def cards(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s+(\$\s|\$$|;).*", "", raw.strip())
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"{path}: a continuation line has no line to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def expand(text):
@@ -105,18 +75,6 @@ def with_includes(path, parents=()):
         else:
             lines.append(line)
     return lines
-
-
-def top_cell():
-    lines, inside = [], False
-    for line in cards(TOP_FILE):
-        words = line.split()
-        inside = inside or words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == TOP_CELL
-        if inside:
-            lines.append(line)
-            if words[0].lower() == ".ends":
-                return lines
-    raise BenchError(f"{TOP_FILE} holds no complete .subckt {TOP_CELL}")
 
 
 def inline(path, dropped, parents=()):
@@ -320,13 +278,6 @@ def readings(printed, log, count, stop):
 
 
 # ---- Bench -------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
-
 
 def main():
     header = Path(environment("SIGNOFF_HEADER")).resolve()

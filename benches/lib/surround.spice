@@ -21,8 +21,8 @@ XCLK  CLK    CLKSRC VDDB 0 sg13g2_buf_4
 * ---- Inputs through 50 ohm and the unprotected pad terminal --------------------
 RSP   SRCP  VINP  50
 RSN   SRCN  VINN  50
-XPDP  VINP  PRESP IOVDD 0 padanalog
-XPDN  VINN  PRESN IOVDD 0 padanalog
+XPDP  VINP  IOVDD 0 padclamps
+XPDN  VINN  IOVDD 0 padclamps
 
 * ---- Test bus through the protected pad terminal to the tester -----------------
 XPDT  TPAD  TEST  IOVDD 0 padanalog

@@ -77,9 +77,14 @@ leaves the dantenna diodes out. Their modelled leakage, up to about 15 nA at 85 
 the pad resistor and the multiplexer. The input pads kept them at first, since the inputs never come near 0 V,
 but after the clock generator changed (design note 24) the primary pair stopped one or two of eight sfdr
 mismatch samples at a clock edge in each of three runs, with "trouble with darea-instance", and the input
-pads lost them too. The dpantenna diodes stay. In the crossings run on commit ab181e9 the secondary one of an input pad
-stopped the sfdr run at slow_1p32V_m40C with "trouble with dparea-instance", so the kit's pad diode models
-are still a source of such stops.
+pads lost them too. In the crossings run on commit ab181e9 the secondary dpantenna of an input pad stopped the
+sfdr run at slow_1p32V_m40C with "trouble with dparea-instance". In the full `signoff run` on commit fb768bb,
+after the START pulses of the test-mode decks moved 1 µs earlier for the sequencer's synchronisers, the
+bootcheck and stress test-mode runs at slow_1p08V_m40C both stopped at 10.13 µs, in the short track, with
+"trouble with dparea-instance d.xpdp.xdp1.d1", a primary dpantenna of the VINP pad held 2.2 V in reverse. A
+run of the same deck to 10.12 µs showed the sequence on its expected edges. The input pads are now the
+primary clamps alone (padclamps). The three dpantenna diodes of an input pad leak 19 pA and add 43 fF at
+0.85 V and 85 °C, which the 50 Ω source absorbs. The test-bus pad keeps its dpantenna diodes.
 
 ## 9. Non-overlap gap at the slow corner
 
