@@ -79,9 +79,12 @@ an entry. The corner crossings are recorded in doc/crossings.md (run on commit a
 
 ## 4. Simulation time
 
-Run H took 18.5 minutes and 125 CPU-minutes (user and system) on 8 cores for signoff/agahold.toml. The
-whole CI run adds the pytest cases, the layouts and the two drawn blocks, about 3 CPU-minutes, so it stays
-within the 180 CPU-minutes aimed at, and a machine with 2 cores needs about 65 minutes.
+Run H took 18.5 minutes and 125 CPU-minutes (user and system) on 8 cores for signoff/agahold.toml. `time bash
+.ci/run` on a clean clone of commit e7f85f6 with an empty HOME, which runs the same circuits and benches,
+exited 0 in 24.4 minutes with 138.7 CPU-minutes (user 137.9, system 0.8) on 8 cores, while two other
+simulation jobs of this project shared the machine. It ended SIGNOFF OPEN for agahold, with both faults
+caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases passed. That is within the 30
+minutes and 180 CPU-minutes aimed at, so a machine with 2 cores needs about 70 minutes.
 
 The CPU time of each bench in run H is given below, summed over its runs, from the start of each deck or
 command to the end of its log.
