@@ -191,7 +191,9 @@ every other block from the schematic.
      - 258 CPU-minutes and 35.5 minutes on 8 cores in run C; 227 CPU-minutes and 34.1 minutes in ``bash
        .ci/run`` on a clean clone of commit 5f4ef23. After a raised charge tolerance in sfdr and step limits of
        2 to 10 ns in nine benches (design note 17): 140 CPU-minutes and 19.4
-       minutes in run E, within the budget. The weak-boost fault, once an entry, adds about 25 CPU-minutes.
+       minutes in run E, within the budget. With the model, the sequencer's benches and flow and the two
+       faults that they bring, ``bash .ci/run`` on a clean clone of commit e7f85f6 took 138.7 CPU-minutes
+       and 24.4 minutes. The weak-boost fault, once an entry, adds about 22 CPU-minutes.
    * - 15
      - The weak-boost fault could not reach the drawn switch.
      - The planned fault patched the schematic only.
@@ -206,8 +208,12 @@ every other block from the schematic.
    * - 17
      - A model fault that the fit absorbs cannot fail the model row.
      - Analysis only.
-     - The model fault will fail a row that holds a fitted parameter to its budget.
-     - Not built yet; the model comes with the sequencer's sign-off.
+     - The model fault fails a row that holds a fitted parameter to its budget: model_tau (closed-loop time
+       constant at most 15 ns at both slow corners), with model_ron (on-resistance at most 150 Ω at every
+       corner) beside it. tests/faults/ota_tail_quarter.patch sizes the OTA tail at a quarter of its width.
+     - Run H (``signoff run signoff/agahold.toml`` on commit 8e1fdeb): the fault was caught; the healthy part
+       gives 12.97 and 14.12 ns. In a scratch copy the slip moved the fitted time constant to 28.9 and
+       43.9 ns at the two slow corners, and the model's rms error only to 1.64 and 3.90 mV.
    * - 18
      - Rule-margin rows with nothing to measure.
      - Analysis only.
