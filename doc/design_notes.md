@@ -84,7 +84,10 @@ bootcheck and stress test-mode runs at slow_1p08V_m40C both stopped at 10.13 µs
 "trouble with dparea-instance d.xpdp.xdp1.d1", a primary dpantenna of the VINP pad held 2.2 V in reverse. A
 run of the same deck to 10.12 µs showed the sequence on its expected edges. The input pads are now the
 primary clamps alone (padclamps). The three dpantenna diodes of an input pad leak 19 pA and add 43 fF at
-0.85 V and 85 °C, which the 50 Ω source absorbs. The test-bus pad keeps its dpantenna diodes.
+0.85 V and 85 °C, which the 50 Ω source absorbs. After the clock logic changed (note 26), the startup run at
+fast_1p32V_85C in the clean-clone CI run on commit b37dcaf stopped at 10 µs with "trouble with
+dparea-instance d.xpdt.xdp1.d1", a primary dpantenna of the test-bus pad, so that pad lost its dpantenna
+diodes too and keeps its clamps and its 587 Ω resistor.
 
 ## 9. Non-overlap gap at the slow corner
 
@@ -287,3 +290,83 @@ about 0.6 ns of detector delay into the slow corner. An inverter skewed to trip 
 1.31 to 2.59 ns, because its weak device slows its own output at the slow corner. Both rows stay open with
 these figures.
 
+## 25. Short-track timer from one edge
+
+A fourth short-track window was built on commit e7f85f6 and was not adopted. P0IB, the node whose rise ends
+p0, drove the p0 driver and a light copy of it, and the copy started an RC timer of rppd and rsil into a
+10 µm cap_cmim. One trip inverter dropped p1e through XBE1, made a NAND, and ended the track request, so p1
+and p2 followed at once through the non-overlap core. A latch set by a short-mode p0 and cleared by the CLK
+fall held the timer tripped after the early end of the track. The plate reset was the bootstrapped copy of
+the input switch of note 22, with XMOFF at 4 µm, and XBPD was 16 µm. No second path reached p1e, so at
+fast_1p32V_85C the window was 0.962 ns on the bootcheck bench's step and 0.967 ns on a 0.25 ns step, and all
+four short tracks of a bootcheck deck read 0.98 ns.
+
+`signoff sim` runs of one bench at one corner, with the extracted switch, gave the figures below. A part with
+both boost capacitors halved (tests/faults/weak_boost.patch, layout drawn again) was run at the slow corners.
+
+| Corner | Window (ns) | Healthy error P / N (mV) | Weak error P / N (mV) |
+|---|---|---|---|
+| typ_1p20V_25C | 1.223 | 10.10 / 9.31 | not run |
+| slow_1p08V_m40C | 1.706 | 13.37 / 12.14 | 19.61 / 18.23 |
+| slow_1p08V_85C | 1.826 | 12.15 / 11.05 | 16.39 / 15.24 |
+| fast_1p32V_85C | 0.967 | 11.97 / 10.80 | not run |
+
+A 15.0 mV threshold passed every healthy part with at least 1.63 mV to spare and failed the weak part by 1.39
+and 4.61 mV at the slow corners. Noise at typ_1p20V_25C was 131.87 µV and function 1.99 and 2.60 mV at
+typ_1p20V_25C and fast_1p32V_85C, and the model bench fitted windows of 0.93 to 1.85 ns. In the full
+`signoff run` of that version, the sfdr runs at slow_1p08V_85C and slow_1p08V_m40C stopped with "timestep
+too small" at 19.0 µs and 35.5 µs, first in the test-bus pad's dpantenna and, with the bus pad's diodes
+removed in a copy, at node VINP. The bootstrapped plate reset acts in every track, and the noise bench of
+note 22 stopped at VINP in the same way, so the reset that carries a boosted gate onto the input plates
+remains the suspect. The weak part at typ and fast, the N-side-only case, stress, startup, droop and
+settling were not run. The window, the threshold and the weak-boost fault stay open.
+
+## 26. Device stress at the fast corner
+
+After note 21 the stress figure at fast_1p32V_85C was 1.4685 V, Vgd of XMNA in the clock generator's XTR,
+and ten more devices of the clock logic, the test multiplexer and the bootstrapped switch stood above 1.37 V
+(`signoff sim` of stress, schematic logic with the extracted switch). A copy of the test-mode deck that wrote
+its waveforms showed three causes.
+
+- FREEZE, SHORT, SELP and SELN are raised on a CLK fall. At every CLK fall the gates on FREEZE (the clock
+  generator's and the bench's next-stage load) kicked it 60 mV below VSS while TR was still 22 mV above VDD. When FREEZE itself rose on that fall (5.75 and
+  10.25 µs), the start of its rising edge took it 131 mV below VSS while TR stood at 1.3375 V, so XMNA saw
+  1.4685 V. CLK rises kicked FREEZE by 7 mV at most. A gate on the pin cannot cure this, because its own
+  output stands at VDD while the pin is below VSS. The other test inputs were kicked 55 to 70 mV beyond
+  the rails, and the SELN edge carried TIE 113 mV above VDD.
+- P1ED was driven by the minimum output stage of XDE against the 8 µm PMOS of XN1D, and the XN1D edge
+  kicked it 142 mV below VSS and 95 mV above VDD.
+- At the track start PGATE discharges into the boost capacitor's bottom plate before the switch gate is
+  joined to the top plate. The bottom plate rose by 83 mV and lifted the top plate to 1.385 V, while the
+  falling PGATE kicked the gate, then held only by the minimum XMOFF, 75 mV below VSS. XMCH and XMTG saw
+  1.46 V.
+
+The four test inputs now enter through an RC filter (5.2 kΩ rppd and 96 fF cap_cmim, 0.5 ns), so each pin
+meets a resistor only and the gates see a slowed edge. XDE has a 2/4 µm output stage. P1B is a NAND of P1
+and P1I, so it falls only once P1 is high. XMBOT and XMOFF then hold the bottom plate and the gate while
+PGATE discharges. P1 rises in about 1 ns against 0.5 ns, to slow the PGATE fall. The remaining kicks of 45 to 60 mV
+were taken off by smaller changes: 1 µm stack keepers in every NAND and NOR, a 1 µm NMOS in XITR, a 2 µm
+PMOS in XI1, a slow ENDP0B rise, P2 on the lower device of the select NANDs and 24 fF on ENPB and ENNB. The
+gap and pulse cells were then retuned (XDE 8.5 µm, XD1 11.49 µm, XD0 14.2 µm, XP0 and XB01 weaker on the
+p0 start).
+
+The results of the changed circuit are given below, from `signoff sim` of one bench at one corner on commit
+e7f85f6 with the change. The stress, function and droop runs simulate the schematic logic with the extracted
+bootstrapped switch and hold capacitors, and clockgen_phases simulates the schematic clock generator alone.
+
+| Run | Corner | Figure |
+|---|---|---|
+| stress | fast_1p32V_85C | 1.3675 V, Vds of XMNB in XTRE (test mode) |
+| stress | typ_1p20V_25C | 1.2641 V, Vds of XMNB in XTRE (test mode) |
+| stress | slow_1p08V_m40C | 1.2956 V, Vds of XMPR in XBSP (test mode) |
+| stress | slow_1p08V_85C | 1.2253 V, Vds of XMPR in XBSP (test mode) |
+| clockgen_phases | all four | p1e_lead 0.549 to 0.906 ns, nonoverlap 1.021 to 2.249 ns, p0_length 2.031 to 3.518 ns, p1e_after_p2 and p1_after_p2 at least 0.923 ns |
+| function | typ_1p20V_25C, fast_1p32V_85C | 1.94 mV, 2.66 mV |
+| droop | fast_1p32V_85C | 0.0047 mV |
+
+The margin at the fast corner is only a few millivolts. The floating MID node of the bootstrapped switch
+follows the boosted gate when the input steps in a track, and it reached 1.365 to 1.378 V depending on the
+timing of P1I. A faster P1I would lengthen p0 at slow_1p08V_m40C, so the P1I drive and the p0 cells were
+chosen together. The short-track window (2.26 to 125.1 ns) stays open as before. Carried onto the short-track timer of note
+25, the same change gave 1.4551 V at fast_1p32V_85C, on the timer's own gates and the bootstrapped plate
+reset.
