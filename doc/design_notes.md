@@ -84,10 +84,7 @@ bootcheck and stress test-mode runs at slow_1p08V_m40C both stopped at 10.13 µs
 "trouble with dparea-instance d.xpdp.xdp1.d1", a primary dpantenna of the VINP pad held 2.2 V in reverse. A
 run of the same deck to 10.12 µs showed the sequence on its expected edges. The input pads are now the
 primary clamps alone (padclamps). The three dpantenna diodes of an input pad leak 19 pA and add 43 fF at
-0.85 V and 85 °C, which the 50 Ω source absorbs. After the clock logic changed (note 26), the startup run at
-fast_1p32V_85C in the clean-clone CI run on commit b37dcaf stopped at 10 µs with "trouble with
-dparea-instance d.xpdt.xdp1.d1", a primary dpantenna of the test-bus pad, so that pad lost its dpantenna
-diodes too and keeps its clamps and its 587 Ω resistor.
+0.85 V and 85 °C, which the 50 Ω source absorbs. The test-bus pad keeps its dpantenna diodes.
 
 ## 9. Non-overlap gap at the slow corner
 
@@ -321,7 +318,15 @@ note 22 stopped at VINP in the same way, so the reset that carries a boosted gat
 remains the suspect. The weak part at typ and fast, the N-side-only case, stress, startup, droop and
 settling were not run. The window, the threshold and the weak-boost fault stay open.
 
-## 26. Device stress at the fast corner
+## 26. Device stress at the fast corner, fourth attempt
+
+A fourth attempt at the stress row met it at every corner in runs of one bench at one corner and was not
+adopted. In the clean-clone CI run on commit b37dcaf, which carried it, the startup run at fast_1p32V_85C
+stopped at 10 µs, where the supply ramp ends, with "trouble with dparea-instance d.xpdt.xdp1.d1" in the
+test-bus pad. With that pad's dpantenna diodes removed, the same run stopped at the same instant with
+"trouble with node xclk.net1" inside the bench's clock buffer, so the stop follows the changed clock logic
+and not the diode alone. The change was taken back, and the stress row stays open with the figures of the
+circuit before it. The attempt is recorded below.
 
 After note 21 the stress figure at fast_1p32V_85C was 1.4685 V, Vgd of XMNA in the clock generator's XTR,
 and ten more devices of the clock logic, the test multiplexer and the bootstrapped switch stood above 1.37 V
@@ -341,10 +346,10 @@ its waveforms showed three causes.
   falling PGATE kicked the gate, then held only by the minimum XMOFF, 75 mV below VSS. XMCH and XMTG saw
   1.46 V.
 
-The four test inputs now enter through an RC filter (5.2 kΩ rppd and 96 fF cap_cmim, 0.5 ns), so each pin
-meets a resistor only and the gates see a slowed edge. XDE has a 2/4 µm output stage. P1B is a NAND of P1
-and P1I, so it falls only once P1 is high. XMBOT and XMOFF then hold the bottom plate and the gate while
-PGATE discharges. P1 rises in about 1 ns against 0.5 ns, to slow the PGATE fall. The remaining kicks of 45 to 60 mV
+In the attempt the four test inputs entered through an RC filter (5.2 kΩ rppd and 96 fF cap_cmim, 0.5 ns), so each pin
+meets a resistor only and the gates see a slowed edge. XDE had a 2/4 µm output stage. P1B was a NAND of P1
+and P1I, so it fell only once P1 was high. XMBOT and XMOFF then held the bottom plate and the gate while
+PGATE discharges. P1 rose in about 1 ns against 0.5 ns, to slow the PGATE fall. The remaining kicks of 45 to 60 mV
 were taken off by smaller changes: 1 µm stack keepers in every NAND and NOR, a 1 µm NMOS in XITR, a 2 µm
 PMOS in XI1, a slow ENDP0B rise, P2 on the lower device of the select NANDs and 24 fF on ENPB and ENNB. The
 gap and pulse cells were then retuned (XDE 8.5 µm, XD1 11.49 µm, XD0 14.2 µm, XP0 and XB01 weaker on the
@@ -367,6 +372,6 @@ bootstrapped switch and hold capacitors, and clockgen_phases simulates the schem
 The margin at the fast corner is only a few millivolts. The floating MID node of the bootstrapped switch
 follows the boosted gate when the input steps in a track, and it reached 1.365 to 1.378 V depending on the
 timing of P1I. A faster P1I would lengthen p0 at slow_1p08V_m40C, so the P1I drive and the p0 cells were
-chosen together. The short-track window (2.26 to 125.1 ns) stays open as before. Carried onto the short-track timer of note
+chosen together.  Carried onto the short-track timer of note
 25, the same change gave 1.4551 V at fast_1p32V_85C, on the timer's own gates and the bootstrapped plate
 reset.
