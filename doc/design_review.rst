@@ -193,7 +193,8 @@ every other block from the schematic.
        2 to 10 ns in nine benches (design note 17): 140 CPU-minutes and 19.4
        minutes in run E, within the budget. With the model, the sequencer's benches and flow and the two
        faults that they bring, ``bash .ci/run`` on a clean clone of commit e7f85f6 took 138.7 CPU-minutes
-       and 24.4 minutes. The weak-boost fault, once an entry, adds about 22 CPU-minutes.
+       and 24.4 minutes, and on commit 2ba7707, with the same circuits and benches, 169.8 CPU-minutes and
+       23.5 minutes. The weak-boost fault, once an entry, adds about 22 CPU-minutes.
    * - 15
      - The weak-boost fault could not reach the drawn switch.
      - The planned fault patched the schematic only.

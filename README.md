@@ -75,16 +75,20 @@ signoff/pending and in the design notes (doc/design_notes.md).
 
 The bootstrap check passes every healthy part, but its window cannot yet tell a half-value boost capacitor
 from a healthy one, so the planted weak boost capacitor (tests/faults/weak_boost.patch) is written and is not
-an entry. The corner crossings are recorded in doc/crossings.md (run on commit ab181e9).
+an entry. Fourth attempts at the short window and at the stress row met their rows in runs of one bench at
+one corner and were not adopted, because each stopped another bench with "timestep too small" (design notes
+25 and 26). The corner crossings are recorded in doc/crossings.md (run on commit ab181e9).
 
 ## 4. Simulation time
 
 Run H took 18.5 minutes and 125 CPU-minutes (user and system) on 8 cores for signoff/agahold.toml. `time bash
-.ci/run` on a clean clone of commit e7f85f6 with an empty HOME, which runs the same circuits and benches,
-exited 0 in 24.4 minutes with 138.7 CPU-minutes (user 137.9, system 0.8) on 8 cores, while two other
-simulation jobs of this project shared the machine. It ended SIGNOFF OPEN for agahold, with both faults
-caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases passed. That is within the 30
-minutes and 180 CPU-minutes aimed at, so a machine with 2 cores needs about 70 minutes.
+.ci/run` on a clean clone of commit 2ba7707 with an empty HOME, whose circuits and benches are those of run
+H, exited 0 in 23.5 minutes with 169.8 CPU-minutes (user 168.7, system 1.1) on 8 cores. It ended SIGNOFF OPEN
+for agahold, with both faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
+passed. The same circuits and benches took 138.7 CPU-minutes and 24.4 minutes on a clean clone of commit
+e7f85f6, while two other simulation jobs shared the machine, so the CPU time of one run varies by about a
+fifth on this machine. Both are within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
+cores needs about 85 minutes.
 
 The CPU time of each bench in run H is given below, summed over its runs, from the start of each deck or
 command to the end of its log.

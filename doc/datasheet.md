@@ -346,14 +346,16 @@ attempts made.
 
 | Row | Figure in run H | Limit | Best figure of the recorded attempts |
 |---|---|---|---|
-| Largest device voltage | 1.469 V at fast_1p32V_85C (Vgd of a NOR input device of the clock generator, kicked beyond the rails in test mode) | ≤ 1.37 V | 1.462 V |
+| Largest device voltage | 1.469 V at fast_1p32V_85C (Vgd of a NOR input device of the clock generator, kicked beyond the rails in test mode) | ≤ 1.37 V | 1.3675 V, in a version that was not adopted |
 | p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C | 1 to 2 ns | 1.02 to 2.18 ns |
 | Plate reset p0 | 3.56 ns at slow_1p08V_m40C, 3.38 ns at slow_1p08V_85C | 2 to 3 ns | 2.04 to 3.22 ns |
-| Short track window | 2.24 to 124.9 ns | 0.5 to 2 ns | 1.12 to 1.92 ns, in a design that was not adopted |
+| Short track window | 2.24 to 124.9 ns | 0.5 to 2 ns | 0.967 to 1.826 ns, in a design that was not adopted |
 
 Because of the short window, the bootstrap threshold of 3.0 mV is set on a window that cannot tell a
 half-value boost capacitor from a healthy one, and the planted weak boost capacitor is not yet caught. The
-best window design separated a part with both boost capacitors halved at both slow corners with a 16 mV
-threshold (healthy at most 14.53 mV, weak at least 18.51 mV), but its window collapsed at fast_1p32V_85C in the
-whole circuit. The corner crossings (doc/crossings.md) meet every row of the shortest benches except p0
+best window design, an RC timer started by the edge that ends p0, separated a part with both boost
+capacitors halved at both slow corners with a 15 mV threshold (healthy at most 13.37 mV at every corner, weak
+at least 16.39 mV), but its sfdr runs at both slow corners stopped with "timestep too small" at VINP. The best
+stress figure came from RC filters on the test inputs and a later P1B, whose startup run at fast_1p32V_85C
+stopped at the end of the supply ramp. The design notes (doc/design_notes.md, notes 25 and 26) record both. The corner crossings (doc/crossings.md) meet every row of the shortest benches except p0
 (3.03 ns at one crossing) and the short window.
