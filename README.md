@@ -82,13 +82,12 @@ one corner and were not adopted, because each stopped another bench with "timest
 ## 4. Simulation time
 
 Run H took 18.5 minutes and 125 CPU-minutes (user and system) on 8 cores for signoff/agahold.toml. `time bash
-.ci/run` on a clean clone of commit 2ba7707 with an empty HOME, whose circuits and benches are those of run
-H, exited 0 in 23.5 minutes with 169.8 CPU-minutes (user 168.7, system 1.1) on 8 cores. It ended SIGNOFF OPEN
+.ci/run` on a clean clone of commit 4978b6b with an empty HOME, whose circuits and benches are those of run
+H, exited 0 in 19.5 minutes with 140.1 CPU-minutes (user 139.3, system 0.8) on 8 cores. It ended SIGNOFF OPEN
 for agahold, with both faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
-passed. The same circuits and benches took 138.7 CPU-minutes and 24.4 minutes on a clean clone of commit
-e7f85f6, while two other simulation jobs shared the machine, so the CPU time of one run varies by about a
-fifth on this machine. Both are within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
-cores needs about 85 minutes.
+passed. The same circuits and benches took 169.8 CPU-minutes and 23.5 minutes on commit 2ba7707, so the CPU
+time of one run varies by about a fifth on this machine. Both are within the 30 minutes and 180 CPU-minutes
+aimed at, and a machine with 2 cores needs about 70 to 85 minutes.
 
 The CPU time of each bench in run H is given below, summed over its runs, from the start of each deck or
 command to the end of its log.
