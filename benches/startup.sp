@@ -9,10 +9,13 @@
 .param tstart = 11u
 
 * ---- Supply ramp ----------------------------------------------------------------
-* The sampler, its bias and the bench cells ramp together from 0 V in 10 us.
-VSUP  VDD   0 pwl(0 0 10u {vdd})
-VBEN  VDDB  0 pwl(0 0 10u {vdd})
-IBIAS VDD   IBIAS pwl(0 0 10u 10u)
+* The sampler, its bias and the bench cells ramp together from 0 V in 9.9 us.
+* The ramp ends 100 ns ahead of the CLK rise at 10 us. Ending on that edge
+* stopped the run at fast_1p32V_85C, because the bench's clock buffer then
+* switched at the corner of its own supply.
+VSUP  VDD   0 pwl(0 0 9.9u {vdd})
+VBEN  VDDB  0 pwl(0 0 9.9u {vdd})
+IBIAS VDD   IBIAS pwl(0 0 9.9u 10u)
 .include lib/staircase.spice
 
 .control

@@ -16,7 +16,7 @@ XMNA Y   A MID VSS sg13_lv_nmos w={wn} l=0.13u     $ stacked pair, doubled width
 XMNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMPA Y   A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMK  MID B VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ stack node keeper, minimum
+XMK  MID B VDD VDD sg13_lv_pmos w=1u l=0.13u        $ stack node keeper, holds it within 50 mV at fast
 .ends gate_nand2
 
 * ---- Two-input NOR --------------------------------------------------------------
@@ -27,18 +27,18 @@ XMNA Y   A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB Y   B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u     $ stacked pair, four times wn
 XMPB Y   B MID VDD sg13_lv_pmos w={wp} l=0.13u
-XMK  MID A VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ stack node keeper, minimum
+XMK  MID A VSS VSS sg13_lv_nmos w=1u l=0.13u        $ stack node keeper, holds it within 50 mV at fast
 .ends gate_nor2
 
 * ---- RC delay -------------------------------------------------------------------
 * The delay is set by kit rppd and cap_cmim rather than by gate speed. The kit
 * pairs wcs passives with the slow corner, so the RC still grows 1.49 times from
 * fast to slow, against about three times for a gate delay.
-.subckt gate_delay VDD VSS A Y rlen=10u cside=10u
+.subckt gate_delay VDD VSS A Y rlen=10u cside=10u wn=0.5u wp=1u
 XR  A   RC  VSS rppd w=0.5u l={rlen} b=0          $ 520 ohm per um of length
 XC  RC  VSS cap_cmim w={cside} l={cside}           $ 1.5 fF/um2
 XI1 VDD VSS RC  MID gate_inv
-XI2 VDD VSS MID Y   gate_inv
+XI2 VDD VSS MID Y   gate_inv wn={wn} wp={wp}
 .ends gate_delay
 
 * ---- Inverting RC delay ---------------------------------------------------------
@@ -49,3 +49,12 @@ XR  A   RC  VSS rppd w=0.5u l={rlen} b=0          $ 520 ohm per um of length
 XC  RC  VSS cap_cmim w={cside} l={cside}           $ 1.5 fF/um2
 XI1 VDD VSS RC  YB  gate_inv wn=2u wp=4u           $ drives the edge-rate load
 .ends gate_delayb
+
+* ---- Input filter ---------------------------------------------------------------
+* A test input from the sequencer's buffer is kicked beyond the rails by that
+* buffer's own edges. Behind this RC the pin meets a resistor only, and the
+* gates see a slowed edge that no longer kicks their outputs.
+.subckt gate_filter VSS A Y rlen=10u cside=8u
+XR  A   Y   VSS rppd w=0.5u l={rlen} b=0          $ 5.2 kohm
+XC  Y   VSS cap_cmim w={cside} l={cside}           $ 96 fF, 0.5 ns
+.ends gate_filter
