@@ -21,15 +21,15 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 
 # ---- Runs --------------------------------------------------------------------
 
-# The test-mode run ends after the handover from OUTP to OUTN and the first
-# two OUTN samples. The OUTN side repeats the OUTP side's events.
+# The test-mode run ends in the hold after OUTN's short track, so both short
+# tracks are judged, one at each input polarity.
 # The other runs raise the charge tolerance tenfold to take longer steps at the
 # clock edges. The test-mode run keeps the default, because a step rejected
 # there reverses time in the Icarus co-simulation, which fails the run.
 RUNS = (
-    ("sine_leak_in",   "stress_sine.spice",     3.5e-6, "chgtol=1e-13"),
-    ("steps_leak_out", "stress_steps.spice",    4.5e-6, "chgtol=1e-13"),
-    ("test_mode",      "stress_testmode.spice", 16e-6,  ""),
+    ("sine_leak_in",   "stress_sine.spice",     3.5e-6,  "chgtol=1e-13"),
+    ("steps_leak_out", "stress_steps.spice",    4.5e-6,  "chgtol=1e-13"),
+    ("test_mode",      "stress_testmode.spice", 24.5e-6, ""),
 )
 STEP = "2n"
 MAXIMUM_STEP = "10n"
