@@ -209,8 +209,8 @@ def write(config_path, run, cpu_path, commit, cores):
     out.append("Each row's figure at each crossing is given in the table below. A figure outside the row's "
                "limit is marked missed, and a run that gave no figure is marked so. Where another corner's "
                "run failed, signoff keeps none of the row's figures, and the figure of a run whose log holds "
-               "no error is read from that log and marked (log). The status is the run's verdict on the "
-               "row.\n")
+               "no error is read from that log and marked (log). A row that is judged at some crossings only "
+               "is marked not run at the others. The status is the run's verdict on the row.\n")
     header = ["Row", "Figure", "Limit"] + [c["name"] for c in corners] + ["Status"]
     rows, failures = [], []
     items = {}
@@ -221,6 +221,9 @@ def write(config_path, run, cpu_path, commit, cores):
         bench = spec["figure"].split(".")[0]
         cellsrow = [spec["name"], f"`{spec['figure']}`", limit_text(spec)]
         for corner in corners:
+            if corner["name"] not in spec.get("corners", [corner["name"]]):
+                cellsrow.append("not run")
+                continue
             record = (values or {}).get((spec["name"], corner["name"]))
             folder = run_folder(run, bench, corner["name"])
             mark = ""
