@@ -18,9 +18,12 @@ EHALF VHALF 0 VDDB 0 0.5                                  $ follows the bench su
 * ---- Clock buffer ---------------------------------------------------------------
 XCLK  CLK    CLKSRC VDDB 0 sg13g2_buf_4
 
-* ---- Inputs through 50 ohm and the unprotected pad terminal --------------------
-RSP   SRCP  VINP  50
-RSN   SRCN  VINN  50
+* ---- Inputs through the source and the unprotected pad terminal ---------------
+* rsource is the tester's source impedance at the pins, a test condition of the
+* bootstrap check.
+.param rsource = 50
+RSP   SRCP  VINP  {rsource}
+RSN   SRCN  VINN  {rsource}
 XPDP  VINP  IOVDD 0 padclamps
 XPDN  VINN  IOVDD 0 padclamps
 
