@@ -3,7 +3,7 @@
 * clockgen_phases.sp: phase gaps of the clock generator
 * ------------------------------------------------------------------------------
 
-XDUT VDD 0 CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B clockgen
+XDUT VDD 0 CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B P0S P0SB clockgen
 
 * ---- Supplies -------------------------------------------------------------------
 VSUP  VDD  0 {vdd}
@@ -32,10 +32,13 @@ XLP2P  VDD P2   VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XLQ2P  VDD P2B  VDD VDD sg13_lv_pmos w=34u  l=0.13u
 XLP0N  0   P0   0   0   sg13_lv_nmos w=2u   l=0.13u      $ plate reset
 XLQ0P  VDD P0B  VDD VDD sg13_lv_pmos w=4u   l=0.13u
+XLS0N  0   P0S  0   0   sg13_lv_nmos w=1u   l=0.13u      $ boosted plate reset
+XLS0P  VDD P0S  VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XLT0N  0   P0SB 0   0   sg13_lv_nmos w=2.3u l=0.13u
 
 .control
 set num_threads=1
-save v(vdd) v(p1) v(p1e) v(p2) v(p0)
+save v(vdd) v(p1) v(p1e) v(p2) v(p0) v(p0s)
 tran 0.25n 1450n
 
 * ---- Edges at half supply -------------------------------------------------------
@@ -49,8 +52,10 @@ meas tran p2_rise   when v(p2)=$&half  rise=1 td=700n
 meas tran p2_fall   when v(p2)=$&half  fall=1 td=1000n
 meas tran p1e_rise  when v(p1e)=$&half rise=1 td=1000n
 meas tran p1_rise   when v(p1)=$&half  rise=1 td=1000n
-meas tran sp0_on    when v(p0)=$&half  rise=1 td=1000n
-meas tran sp0_off   when v(p0)=$&half  fall=1 td=1000n
+meas tran sp0_on    when v(p0s)=$&half rise=1 td=1000n
+meas tran sp0_off   when v(p0s)=$&half fall=1 td=1000n
+meas tran tg_short_v    max v(p0) from=1050n to=1400n
+meas tran boost_normal_v      max v(p0s) from=50n to=1050n
 meas tran sp1e_fall when v(p1e)=$&half fall=1 td=1000n
 
 * ---- Gaps -----------------------------------------------------------------------
@@ -63,5 +68,6 @@ let short_p0_ns      = (sp0_off - sp0_on)*1e9
 let short_window_ns  = (sp1e_fall - sp0_off)*1e9
 print p1e_lead_ns nonoverlap_ns p1e_after_p2_ns p1_after_p2_ns
 print p0_ns short_p0_ns short_window_ns
+print tg_short_v boost_normal_v
 .endc
 .end

@@ -189,12 +189,12 @@ def run_hold(runner, vdd):
     short_points = [(0, 0), (raise_short, 0), (raise_short + 0.2e-9, vdd), (drop_short, vdd),
                     (drop_short + 0.2e-9, 0)]
     body = whole_circuit(differential("VINP", "VINN", fit_input()), short_points)
-    control = ["save v(outp) v(outn) v(clk) v(srcp) v(srcn) v(xdut.p1e) v(xdut.p2) v(xdut.p1) v(xdut.p0)",
+    control = ["save v(outp) v(outn) v(clk) v(srcp) v(srcn) v(xdut.p1e) v(xdut.p2) v(xdut.p1) v(xdut.p0) v(xdut.p0s)",
                f"tran 2n {FIT_STOP:.6g} 0 2n",
                "set wr_singlescale", "set wr_vecnames",
-               "wrdata hold.txt v(outp) v(outn) v(clk) v(srcp) v(srcn) v(xdut.p1e) v(xdut.p2) v(xdut.p1) v(xdut.p0)"]
+               "wrdata hold.txt v(outp) v(outn) v(clk) v(srcp) v(srcn) v(xdut.p1e) v(xdut.p2) v(xdut.p1) v(xdut.p0) v(xdut.p0s)"]
     runner.run("hold", body, control)
-    return runner.table("hold.txt", 10)
+    return runner.table("hold.txt", 11)
 
 
 # ---- Switch and plate runs ---------------------------------------------------
@@ -375,7 +375,7 @@ def main():
     cs = 0.5 * (plates["cs_p_f"] + plates["cs_n_f"])
 
     # ---- Whole circuit at DC levels, a ramp and a short track ----
-    time, outp, outn, clk, srcp, srcn, p1e, p2, p1, p0 = run_hold(runner, vdd)
+    time, outp, outn, clk, srcp, srcn, p1e, p2, p1, p0, p0s = run_hold(runner, vdd)
     half = 0.5 * vdd
     held = outp - outn
     sampled = [LEVELS[track] for track in sorted(LEVELS)]
@@ -391,8 +391,8 @@ def main():
     hold_edge = crossing(time, p2, half, clock_fall, True) - clock_fall
 
     short_rise = crossing(time, clk, half, SHORT_TRACK * PERIOD - 20e-9, True)
-    short_p0_start = crossing(time, p0, half, short_rise, True)
-    short_p0_end = crossing(time, p0, half, short_p0_start + 0.5e-9, False)
+    short_p0_start = crossing(time, p0s, half, short_rise, True)
+    short_p0_end = crossing(time, p0s, half, short_p0_start + 0.5e-9, False)
     short_window = crossing(time, p1e, half, short_p0_end, False) - short_p0_end
 
     steps = []

@@ -15,11 +15,12 @@
 .subckt agahold VDD VSS VINP VINN OUTP OUTN CLK IBIAS TEST FREEZE SHORT SELP SELN
 
 * ---- Phases ---------------------------------------------------------------------
-XCLK  VDD VSS CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B clockgen
+XCLK  VDD VSS CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B P0S P0SB clockgen
 
 * ---- Sampling network -----------------------------------------------------------
 XBSP  VDD VSS VINP XP P1 P1B bootswitch
 XBSN  VDD VSS VINN XN P1 P1B bootswitch
+XBSR  VDD VSS XP   XN P0S P0SB bootswitch                   $ boosted plate reset, short tracks only
 XCAP  VSS XP XN GP GN holdcap
 XSW   VDD VSS XP XN GP GN OUTP OUTN VCMI P1E P1 P1B P2 P2B P0 P0B switches
 

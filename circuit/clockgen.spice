@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* clockgen.spice: non-overlap phases and short-track replica timer
+* clockgen.spice: non-overlap phases and short-track timer
 * ------------------------------------------------------------------------------
 
-.subckt clockgen VDD VSS CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B
+.subckt clockgen VDD VSS CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B P0S P0SB
 
 * ---- Test inputs ----------------------------------------------------------------
 XFFR  VSS FREEZE FREEZEF gate_filter                         $ pin meets a resistor only
@@ -12,8 +12,8 @@ XFSH  VSS SHORT  SHORTF  gate_filter
 * FREEZE and SHORT change only while CLK is low, so the gating below has no race.
 XICK  VDD VSS CLK    CLKB   gate_inv
 XTR   VDD VSS FREEZEF CLKB   TR     gate_nor2                $ track unless frozen
-XITR  VDD VSS TR     TRB    gate_inv wn=1u                   $ holds TRB against the REN edge
-XTRE  VDD VSS TR     DONEB  TREB   gate_nand2                $ ends early once the replica trips
+XTRE  VDD VSS TR     TOK    TREB   gate_nand2                $ ends early once the timer trips
+XTRI  VDD VSS TREB   TRE    gate_inv wn=1u wp=2u
 
 * ---- Non-overlap core -----------------------------------------------------------
 XNE   VDD VSS TREB   P2D    P1EI   gate_nor2                 $ p1e waits for p2 to fall
@@ -24,35 +24,51 @@ XN1   VDD VSS P1EI   P1ED   P1IB   gate_nor2
 XN1D  VDD VSS P1EI   P1ED   P1IBD  gate_nor2 wn=2u wp=8u     $ copy of XN1 for the RC cells, so P1 falls as before
 XI1   VDD VSS P1IB   P1I    gate_inv wp=2u                   $ holds P1I against the P0IB edge
 XD1   VDD VSS P1IBD  P1D    gate_delayb rlen=10u cside=11.49u $ 1 ns gap before p2 at fast
-XN2   VDD VSS TR     P1D    P2I    gate_nor2 wn=1u wp=4u     $ doubled, gap edge
+XN2   VDD VSS TRE    P1D    P2I    gate_nor2 wn=1u wp=4u     $ doubled, gap edge
 XD2   VDD VSS P2I    P2D    gate_delay rlen=10u cside=10u    $ 1.1 ns gap before p1e
 
 * ---- Plate reset pulse ----------------------------------------------------------
-* In short mode the pulse is stretched to 15 ns, so the boosted gate has settled
-* before the timed window opens.
 XD0   VDD VSS P1IBD  P1D0   gate_delayb rlen=20u cside=14.2u $ 2 ns normal pulse at fast
-XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
 XISH  VDD VSS SHORTF SHORTB gate_inv
 XSN   VDD VSS P1D0   SHORTB SELNB  gate_nand2
-XSS   VDD VSS P1DL   SHORTF SELSB  gate_nand2
-XSEL  VDD VSS SELNB  SELSB  ENDP0  gate_nand2
+XSEL  VDD VSS SELNB  SHORTB ENDP0  gate_nand2                $ no normal pulse in a short track
 XIEP  VDD VSS ENDP0  ENDP0B gate_inv wp=0.5u                 $ slow rise kicks the XP0 stack node less
 XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2 wn=0.5u        $ slow start of p0, shortens it most at slow
 
-* ---- Short-track replica --------------------------------------------------------
-* An NMOS of the sampling switch's type at VDD drive charges a cap_cmim, so the
-* short window scales with the input-path time constant over the corners.
-XRE1  VDD VSS P1DL   SHORTF RENB   gate_nand2
-XRE2  VDD VSS RENB   TRB    REN    gate_nor2                 $ replica runs from the end of p0
-XREP  VDD REN  RNODE VSS sg13_lv_nmos w=0.3u l=0.13u         $ about 10 input time constants to trip
-XRC   RNODE VSS cap_cmim w=8u l=8u                           $ 0.1 pF replica load
-XRRS  RNODE TRB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u         $ cleared in every hold
-XRD1  VDD VSS RNODE  RD1    gate_inv
-XRD2  VDD VSS RD1    RD2    gate_inv
-XRD3  VDD VSS RD2    DONEB  gate_inv
+* ---- Short-track reset pulse ----------------------------------------------------
+* In a short track the boosted reset stays on for about 15 ns, so the boosted
+* gate has settled before the window opens. ARM is set at its end and cleared
+* only by the CLK fall, so the timer stays tripped after the early end of the
+* track and the track cannot start again.
+XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
+XSS   VDD VSS P1DL   SHORTF SELSB  gate_nand2
+XARM  VDD VSS SELSB  ARMB   ARM    gate_nand2                $ latch, set at the end of the pulse
+XARB  VDD VSS TR     ARM    ARMB   gate_nand2                $ latch, cleared by the CLK fall
+XSPB  VDD VSS P1I    SHORTF SPB    gate_nand2 wn=0.5u wp=0.5u $ light load on P1I
+XSP   VDD VSS SPB    SP     gate_inv
+XPS   VDD VSS SP     ARMB   P0SIB  gate_nand2                $ the ARMB fall ends the pulse
+XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u
+
+* ---- Short-track timer ----------------------------------------------------------
+* The timer starts on the ARMB fall that ends the boosted reset. Its trip drops
+* p1e through XBE1 and ends the track request, so p1 and p2 follow through the
+* non-overlap core. The window is one RC of kit passives and a few gates.
+* Trip offset (Pelgrom): 1/0.4 um NMOS and 2/0.4 um PMOS give 6.2 and 2.5 mV,
+* about 3.3 mV at the trip, 8 ps of window at 0.4 mV/ps.
+XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ low resistance into the RC
+XTR1  TDRV   TRC    VSS rppd w=0.5u l=16u b=0                $ 8.3 kohm
+XTC   TRC    VSS    cap_cmim w=10u l=10u                     $ 150 fF
+XTIN  TOK    TRC    VSS VSS sg13_lv_nmos w=2u l=0.4u         $ trip device, long for a small offset
+XTIP  TOK    TRC    VDD VDD sg13_lv_pmos w=2u l=0.4u
 
 * ---- Phase drivers --------------------------------------------------------------
-XBE1  VDD VSS P1EI   P1EB   gate_inv wn=2u wp=4u
+* XBE1 is an inverter with a NAND input for the timer. Its P1EI devices are
+* those of the inverter before it, so ordinary tracks keep their p1e edges.
+XBE1N P1EB   P1EI   BEM    VSS  sg13_lv_nmos w=2u l=0.13u    $ as the inverter before
+XBE1S BEM    TOK    VSS    VSS  sg13_lv_nmos w=4u l=0.13u    $ wide, so the stack hardly slows the rise of p1e
+XBE1P P1EB   P1EI   VDD    VDD  sg13_lv_pmos w=4u l=0.13u    $ as the inverter before
+XBE1T P1EB   TOK    VDD    VDD  sg13_lv_pmos w=3u l=0.13u    $ the trip drops p1e here
+XBE1K BEM    TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ stack node keeper
 XBE2  VDD VSS P1EB   P1E    gate_inv wn=6u wp=12u            $ sharp sampling edge into 50 fF
 * P1 rises slowly, and P1B falls only once P1 is high. XMBOT and XMOFF of the
 * bootstrapped switch then hold the bottom plate and the switch gate while PGATE
@@ -65,13 +81,14 @@ XB21  VDD VSS P2I    P2B    gate_inv wn=6u wp=6u             $ fast P2B fall int
 XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, test bus and CMFB
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=1u             $ same reason as XP0
 XB02  VDD VSS P0     P0B    gate_inv wn=1u wp=2u
+XBS1  VDD VSS P0SIB  P0S    gate_inv wn=3u wp=0.3u           $ boosted reset, same edges as P1
+XBS2  VDD VSS P0S    P0SI   P0SB   gate_nand2 wn=1u wp=4u
 
 * ---- Edge-rate loads ------------------------------------------------------------
 * These nodes drive little, so the Miller kick of their drivers' input edges
 * carried them 50 to 120 mV beyond the rails at fast_1p32V_85C. A small
 * cap_cmim on each halves the kick.
 XKTR  TR     VSS cap_cmim w=4u l=4u                          $ 24 fF
-XKTRB TRB    VSS cap_cmim w=4u l=4u
 XKTE  TREB   VSS cap_cmim w=4u l=4u
 XKCB  CLKB   VSS cap_cmim w=4u l=4u
 XKD1  P1D    VSS cap_cmim w=4u l=4u
@@ -88,4 +105,6 @@ XWP2  P2   VSS cparasitic c=40f
 XWP2B P2B  VSS cparasitic c=40f
 XWP0  P0   VSS cparasitic c=40f
 XWP0B P0B  VSS cparasitic c=40f
+XWS   P0S  VSS cparasitic c=40f
+XWSB  P0SB VSS cparasitic c=40f
 .ends clockgen
