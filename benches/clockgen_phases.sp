@@ -26,7 +26,7 @@ XLP1N  0   P1   0   0   sg13_lv_nmos w=6u   l=0.13u      $ boost switches, outpu
 XLP1P  VDD P1   VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XLQ1N  0   P1B  0   0   sg13_lv_nmos w=4.6u l=0.13u
 XLQ1P  VDD P1B  VDD VDD sg13_lv_pmos w=6u   l=0.13u
-XLP1E  0   P1E  0   0   sg13_lv_nmos w=22u  l=0.13u      $ bottom-plate switches
+XLP1E  0   P1E  0   0   sg13_lv_nmos w=36u  l=0.13u      $ bottom-plate switches
 XLP2N  0   P2   0   0   sg13_lv_nmos w=20u  l=0.13u      $ flip, CMFB, test multiplexer
 XLP2P  VDD P2   VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XLQ2P  VDD P2B  VDD VDD sg13_lv_pmos w=34u  l=0.13u
@@ -42,7 +42,8 @@ save v(vdd) v(p1) v(p1e) v(p2) v(p0) v(p0s)
 tran 0.25n 1450n
 
 * ---- Edges at half supply -------------------------------------------------------
-* Normal track from 600 ns, its hold from 850 ns, short track from 1100 ns.
+* Normal track from 600 ns, its hold from 850 ns, short track from 1100 ns. The
+* short window runs from the fall of the boosted reset's pulse p0s.
 let half = 0.5*v(vdd)[0]
 meas tran p0_on     when v(p0)=$&half  rise=1 td=590n
 meas tran p0_off    when v(p0)=$&half  fall=1 td=590n
@@ -54,9 +55,13 @@ meas tran p1e_rise  when v(p1e)=$&half rise=1 td=1000n
 meas tran p1_rise   when v(p1)=$&half  rise=1 td=1000n
 meas tran sp0_on    when v(p0s)=$&half rise=1 td=1000n
 meas tran sp0_off   when v(p0s)=$&half fall=1 td=1000n
-meas tran tg_short_v    max v(p0) from=1050n to=1400n
-meas tran boost_normal_v      max v(p0s) from=50n to=1050n
 meas tran sp1e_fall when v(p1e)=$&half fall=1 td=1000n
+
+* ---- Resets kept apart ----------------------------------------------------------
+* The transmission-gate reset must stay off in the short track and the boosted
+* one in the ordinary tracks.
+meas tran tg_short_v     max v(p0)  from=1050n to=1400n
+meas tran boost_normal_v max v(p0s) from=50n   to=1050n
 
 * ---- Gaps -----------------------------------------------------------------------
 let p1e_lead_ns      = (p1_fall - p1e_fall)*1e9

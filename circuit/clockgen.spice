@@ -13,7 +13,7 @@ XFSH  VSS SHORT  SHORTF  gate_filter
 XICK  VDD VSS CLK    CLKB   gate_inv
 XTR   VDD VSS FREEZEF CLKB   TR     gate_nor2                $ track unless frozen
 XTRE  VDD VSS TR     TOK    TREB   gate_nand2                $ ends early once the timer trips
-XTRI  VDD VSS TREB   TRE    gate_inv wn=1u wp=2u
+XTRI  VDD VSS TREB   TRE    gate_inv wn=1u wp=2u             $ p2 follows an early end of the track
 
 * ---- Non-overlap core -----------------------------------------------------------
 XNE   VDD VSS TREB   P2D    P1EI   gate_nor2                 $ p1e waits for p2 to fall
@@ -41,25 +41,31 @@ XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2 wn=0.5u        $ slow start of p0,
 * only by the CLK fall, so the timer stays tripped after the early end of the
 * track and the track cannot start again.
 XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
-XSS   VDD VSS P1DL   SHORTF SELSB  gate_nand2
+XSS   VDD VSS P1DL   SHORTF SELSB  gate_nand2                $ end of the pulse, short mode only
 XARM  VDD VSS SELSB  ARMB   ARM    gate_nand2                $ latch, set at the end of the pulse
 XARB  VDD VSS TR     ARM    ARMB   gate_nand2                $ latch, cleared by the CLK fall
 XSPB  VDD VSS P1I    SHORTF SPB    gate_nand2 wn=0.5u wp=0.5u $ light load on P1I
-XSP   VDD VSS SPB    SP     gate_inv
+XSP   VDD VSS SPB    SP     gate_inv                        $ start of the pulse, not timed
 XPS   VDD VSS SP     ARMB   P0SIB  gate_nand2                $ the ARMB fall ends the pulse
-XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u
+XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u                   $ as XI1
 
 * ---- Short-track timer ----------------------------------------------------------
-* The timer starts on the ARMB fall that ends the boosted reset. Its trip drops
-* p1e through XBE1 and ends the track request, so p1 and p2 follow through the
-* non-overlap core. The window is one RC of kit passives and a few gates.
-* Trip offset (Pelgrom): 1/0.4 um NMOS and 2/0.4 um PMOS give 6.2 and 2.5 mV,
-* about 3.3 mV at the trip, 8 ps of window at 0.4 mV/ps.
-XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ low resistance into the RC
-XTR1  TDRV   TRC    VSS rppd w=0.5u l=16u b=0                $ 8.3 kohm
-XTC   TRC    VSS    cap_cmim w=10u l=10u                     $ 150 fF
-XTIN  TOK    TRC    VSS VSS sg13_lv_nmos w=2u l=0.4u         $ trip device, long for a small offset
-XTIP  TOK    TRC    VDD VDD sg13_lv_pmos w=2u l=0.4u
+* The ARMB fall that ends the boosted reset also starts the timer, and the trip
+* drops p1e through XBE1 and ends the track request, so p1 and p2 follow
+* through the non-overlap core. The timer node discharges through rppd and an
+* NMOS at full gate drive in series. An rppd alone follows the passives while
+* the input-path time constant follows the transistors, and the window then
+* held too few time constants at slow and hot.
+* Trip offset (Pelgrom, 3.9 and 2.2 mV um): 2/0.4 um NMOS and PMOS give 4.4 and
+* 2.5 mV, about 3 mV at the trip, or 4 ps of window at 0.8 mV/ps.
+XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ sharp start of the timer
+XTP   TRC    TDRV   VDD VDD sg13_lv_pmos w=1u l=0.13u        $ holds the timer node at VDD until the start
+XTC   TRC    VSS    cap_cmim w=9.5u l=9.5u                   $ 135 fF
+XTR1  TRC    TRS    VSS rppd w=0.5u l=9.5u b=0               $ 4.9 kohm
+XTRN  TRS    TDRV   VSS VSS sg13_lv_nmos w=1.6u l=0.5u       $ about 1.2 kohm at full drive, a fifth of the timer resistance
+XTIN  TRIP   TRC    VSS VSS sg13_lv_nmos w=2u l=0.4u         $ trip device, long for a small offset
+XTIP  TRIP   TRC    VDD VDD sg13_lv_pmos w=2u l=0.4u         $ as XTIN, trip a little below VDD/2
+XTOK  VDD VSS TRIP   TOK    gate_inv wn=1u wp=2u             $ drives XBE1 and XTRE
 
 * ---- Phase drivers --------------------------------------------------------------
 * XBE1 is an inverter with a NAND input for the timer. Its P1EI devices are

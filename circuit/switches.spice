@@ -9,7 +9,7 @@
 * charge injected later by the input switches has no path into the held charge.
 XBPP  GP   P1E VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2      $ 150 ohm at VCMI on ss 1.08 V
 XBPN  GN   P1E VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XBPD  GP   P1E GN   VSS sg13_lv_nmos w=2u  l=0.13u           $ equalises the two plates
+XBPD  GP   P1E GN   VSS sg13_lv_nmos w=16u l=0.13u ng=2      $ the input switches set most of the track time constant
 
 * ---- Flip switches --------------------------------------------------------------
 XFPN  XP   P2  OUTP VSS sg13_lv_nmos w=8u l=0.13u            $ 0.29 to 0.91 V range, pair needed
