@@ -101,6 +101,7 @@ XKD1  P1D    VSS cap_cmim w=4u l=4u
 XKD2  P2D    VSS cap_cmim w=4u l=4u
 XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
+XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core
