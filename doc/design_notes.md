@@ -375,3 +375,68 @@ timing of P1I. A faster P1I would lengthen p0 at slow_1p08V_m40C, so the P1I dri
 chosen together.  Carried onto the short-track timer of note
 25, the same change gave 1.4551 V at fast_1p32V_85C, on the timer's own gates and the bootstrapped plate
 reset.
+
+## 27. Short-track timer with a boosted reset in short tracks only
+
+In a short-track sample the transmission-gate plate reset stays off, and a third instance of the drawn
+bootswitch (XBSR, between XP and XN) shorts the plates for the stretched pulse p0s, which lasts about 15 ns
+so the boosted gates have settled. The transmission gate is kept off there because its resistance and
+charge injection vary with the corner, and the window should start from the boosted reset alone. The
+reset keeps the cell's protection ratio (XMPR 4 µm, XMOFF 0.3 µm). In every other track p0s is low and
+XBSR stays off, so ordinary tracks keep the reset and phases they had before. A latch (XARM, XARB) is set
+at the end of p0s and cleared by the CLK fall. Its ARMB fall ends p0s and starts the timer, whose trip
+drops p1e through XBE1 and ends the track request, so p1 and p2 follow through the non-overlap core. The
+latch holds the timer tripped until the CLK fall, so the track cannot start again. The timer discharges
+135 fF of cap_cmim through 4.9 kΩ of rppd and an NMOS at full gate drive (XTRN, about 1.2 kΩ), and a 2/0.4 µm
+trip inverter, with an offset of about 3 mV (4 ps of window), senses it. XBPD is 16 µm, so the input switches
+set more of the track time constant.
+
+The figures per corner are given below. The window comes from clockgen_phases on the schematic clock
+generator at commit 60e24ce. The errors come from `signoff sim` of bootcheck on commit 5f5a245, with the
+bootstrapped switches and hold capacitors extracted and the other blocks as schematics. The weak part is
+that commit with tests/faults/weak_boost.patch applied and the layout drawn again. Stress is from
+`signoff sim` of stress on commit 60e24ce.
+
+| Corner | Window (ns) | Healthy error P / N (mV) | Weak error P / N (mV) | Stress (V) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.346 | not run on 5f5a245 | not run | not run |
+| slow_1p08V_m40C | 1.651 | 14.93 / 11.57 | 17.48 / 13.59 | not run |
+| slow_1p08V_85C | 1.910 | 13.83 / 11.14 | 15.34 / 12.49 | not run |
+| fast_1p32V_85C | 1.195 | 9.15 / 7.51 | not run | 1.3807 |
+
+The threshold is 15.13 mV, midway between the largest healthy error (14.93 mV) and the smallest weak error at
+a slow corner (15.34 mV). Each margin is about 0.2 mV, which mismatch alone can take up, and the errors were
+not run again on commit 60e24ce, whose edge load on TRS lengthened the window by 4 to 7 %. The screen is
+therefore not settled.
+
+The ordinary phases of clockgen_phases on commit 60e24ce compare with the circuit before as follows:
+p1e_lead 0.542 to 0.866 ns (0.549 to 0.906 ns before), nonoverlap 1.026 to 2.249 ns (1.021 to 2.249 ns),
+p0 2.035 to 3.512 ns (2.031 to 3.518 ns), p1e_after_p2 at least 0.982 ns and p1_after_p2 at least 1.313 ns.
+The bench load on p1e went from 22 to 36 µm for the wider XBPD, which costs 8 ps of p1e_lead at the fast
+corner. The transmission gate reached at most 0.14 mV in the short track and p0s at most 2 µV in ordinary
+tracks. The bench alone of the reset (bootswitch_reset) gave 1.3682 V at fast_1p32V_85C (Vgd of XMTG), 1.2406 V
+at typ_1p20V_25C and 1.1197 V at slow_1p08V_m40C on commit 9befac3, with the extracted switch.
+
+Each failure met on the way is listed below.
+
+- An rppd-only timer (8.3 kΩ into 150 fF, window 0.92 to 1.68 ns) with XBPD at 2 µm, commit 9befac3, gave
+  healthy errors of 34.08 / 28.09 mV at slow_1p08V_m40C and 41.90 / 34.74 mV at slow_1p08V_85C, and the
+  weak part 35.53 / 28.95 mV at slow_1p08V_m40C. A run that wrote the plates showed a time constant only 5 %
+  longer for the weak part, because the bottom-plate path held most of it. The reset also lets go about
+  1 ns after the fall of p0s, since its weak XMOFF and its XMBOT discharge the plate through XMIN, and a weak
+  boost capacitor lets it go sooner, which offsets part of the slower settling.
+- With XBPD at 16 µm the same timer gave 12.30 / 9.72 mV (slow_1p08V_m40C) and 19.71 / 15.86 mV
+  (slow_1p08V_85C) healthy, and 14.81 / 11.67 mV weak at slow_1p08V_m40C, so the healthy part at slow and hot
+  read above the weak part at slow and cold. The window follows the passives and the time constant follows
+  the transistors.
+- An NMOS of about 2 kΩ in series with 3.6 kΩ of rppd overcorrected: 18.08 / 13.88 mV healthy at
+  slow_1p08V_m40C against 12.76 / 10.25 mV at slow_1p08V_85C, and 14.25 / 11.59 mV weak at slow_1p08V_85C. A
+  series NMOS that only sees its source rise toward VDD/2 made the window follow the threshold voltage (5.5 ns
+  at slow and cold), so XTRN sits at the grounded end of the resistor.
+- Stress at fast_1p32V_85C read 1.4089 V, Vds of XTRN, because its gate edge lifted TRS 89 mV above VDD. A
+  24 fF cap_cmim on TRS took it off. The figure is now 1.3807 V, Vgs of XMNA in XBS2 (the p0s driver) and P1EI
+  about 60 mV above VDD, in the test-mode run, so the stress row is open on this design. Every XBSR device is
+  judged by the stress bench, which walks the new instance.
+
+The weak part at typ_1p20V_25C and fast_1p32V_85C, sfdr, noise, function, the model bench, startup, droop and
+settling were not run on these commits, and the stress test-mode run still holds VINP at 0.85 V only.
