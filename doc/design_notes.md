@@ -399,7 +399,7 @@ that commit with tests/faults/weak_boost.patch applied and the layout drawn agai
 
 | Corner | Window (ns) | Healthy error P / N (mV) | Weak error P / N (mV) | Stress (V) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 1.346 | not run on 5f5a245 | not run | not run |
+| typ_1p20V_25C | 1.346 | 8.58 / 7.15 (commit 60e24ce) | not run | not run |
 | slow_1p08V_m40C | 1.651 | 14.93 / 11.57 | 17.48 / 13.59 | not run |
 | slow_1p08V_85C | 1.910 | 13.83 / 11.14 | 15.34 / 12.49 | not run |
 | fast_1p32V_85C | 1.195 | 9.15 / 7.51 | not run | 1.3807 |
@@ -438,5 +438,7 @@ Each failure met on the way is listed below.
   about 60 mV above VDD, in the test-mode run, so the stress row is open on this design. Every XBSR device is
   judged by the stress bench, which walks the new instance.
 
-The weak part at typ_1p20V_25C and fast_1p32V_85C, sfdr, noise, function, the model bench, startup, droop and
-settling were not run on these commits, and the stress test-mode run still holds VINP at 0.85 V only.
+On commit 60e24ce, sfdr at slow_1p08V_m40C ran through at 94.60 dB (extracted switch and hold capacitors).
+The weak part at typ_1p20V_25C and fast_1p32V_85C, sfdr at slow_1p08V_85C, noise, function, the model bench,
+startup, droop and settling were not run on these commits, and the stress test-mode run still holds VINP at
+0.85 V only.
