@@ -53,11 +53,11 @@ let bootstrap_error_mv = bootstrap_p_mv
 if abs(bootstrap_n_mv) gt abs(bootstrap_error_mv)
   let bootstrap_error_mv = bootstrap_n_mv
 end
-* The threshold lies midway between the largest healthy error (14.93 mV, P side
-* at slow_1p08V_m40C) and the smallest error of a part with both boost
-* capacitors halved at a slow corner (15.34 mV, P side at slow_1p08V_85C), on
-* the extracted switch. The margins are 0.2 mV each way.
-let threshold_mv = 15.13
+* The threshold lies midway between the largest healthy error at the four
+* corners (12.76 mV, P side at slow_1p08V_85C) and the smallest error of a part
+* with both boost capacitors halved at a slow corner (14.16 mV, P side at
+* slow_1p08V_m40C), both on the extracted switch. Each margin is 0.7 mV.
+let threshold_mv = 13.45
 let margin_mv = threshold_mv - abs(bootstrap_error_mv)
 print bootstrap_p_mv
 print bootstrap_n_mv

@@ -9,8 +9,10 @@
 XDUT VDD 0 XP XN P0S P0SB bootswitch
 
 * ---- Supplies -------------------------------------------------------------------
-VSUP  VDD  0 {vdd}
-VBEN  VDDB 0 {vdd}
+* Both supplies ramp from 0 V, where the operating point has one solution. At
+* full supply the clock generator's latch left it unsolved at slow_1p08V_m40C.
+VSUP  VDD  0 pwl(0 0 20n {vdd})
+VBEN  VDDB 0 pwl(0 0 20n {vdd})
 
 * ---- Phases from the clock generator --------------------------------------------
 * SHORT is high throughout, so both tracks (100 and 600 ns) are short ones and
@@ -83,7 +85,7 @@ if xmin_v gt max_v
 end
 
 * ---- Reset pulses ---------------------------------------------------------------
-let half = 0.5*v(vdd)[0]
+let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran reset_on  when v(p0s)=$&half rise=1
 meas tran reset_off when v(p0s)=$&half fall=1
 meas tran plate_gap find v(xp) at=350n

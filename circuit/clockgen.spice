@@ -60,9 +60,9 @@ XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u                   $ as XI1
 * 2.5 mV, about 3 mV at the trip, or 4 ps of window at 0.8 mV/ps.
 XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ sharp start of the timer
 XTP   TRC    TDRV   VDD VDD sg13_lv_pmos w=1u l=0.13u        $ holds the timer node at VDD until the start
-XTC   TRC    VSS    cap_cmim w=9.5u l=9.5u                   $ 135 fF
-XTR1  TRC    TRS    VSS rppd w=0.5u l=9.5u b=0               $ 4.9 kohm
-XTRN  TRS    TDRV   VSS VSS sg13_lv_nmos w=1.6u l=0.5u       $ about 1.2 kohm at full drive, a fifth of the timer resistance
+XTC   TRC    VSS    cap_cmim w=8.6u l=8.6u                   $ 111 fF
+XTR1  TRC    TRS    VSS rppd w=0.5u l=9.9u b=0               $ 5.1 kohm
+XTRN  TRS    TDRV   VSS VSS sg13_lv_nmos w=1.9u l=0.5u       $ about 1 kohm at full drive, a sixth of the timer resistance
 XTIN  TRIP   TRC    VSS VSS sg13_lv_nmos w=2u l=0.4u         $ trip device, long for a small offset
 XTIP  TRIP   TRC    VDD VDD sg13_lv_pmos w=2u l=0.4u         $ as XTIN, trip a little below VDD/2
 XTOK  VDD VSS TRIP   TOK    gate_inv wn=1u wp=2u             $ drives XBE1 and XTRE
@@ -73,7 +73,7 @@ XTOK  VDD VSS TRIP   TOK    gate_inv wn=1u wp=2u             $ drives XBE1 and X
 XBE1N P1EB   P1EI   BEM    VSS  sg13_lv_nmos w=2u l=0.13u    $ as the inverter before
 XBE1S BEM    TOK    VSS    VSS  sg13_lv_nmos w=4u l=0.13u    $ wide, so the stack hardly slows the rise of p1e
 XBE1P P1EB   P1EI   VDD    VDD  sg13_lv_pmos w=4u l=0.13u    $ as the inverter before
-XBE1T P1EB   TOK    VDD    VDD  sg13_lv_pmos w=3u l=0.13u    $ the trip drops p1e here
+XBE1T P1EB   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ the trip drops p1e here, slowly, so P1EI is not kicked above VDD
 XBE1K BEM    TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ stack node keeper
 XBE2  VDD VSS P1EB   P1E    gate_inv wn=6u wp=12u            $ sharp sampling edge into 50 fF
 * P1 rises slowly, and P1B falls only once P1 is high. XMBOT and XMOFF of the
@@ -88,7 +88,10 @@ XB22  VDD VSS P2B    P2     gate_inv wn=4u wp=8u             $ flip switches, te
 XB01  VDD VSS P0IB   P0     gate_inv wn=1u wp=1u             $ same reason as XP0
 XB02  VDD VSS P0     P0B    gate_inv wn=1u wp=2u
 XBS1  VDD VSS P0SIB  P0S    gate_inv wn=3u wp=0.3u           $ boosted reset, same edges as P1
-XBS2  VDD VSS P0S    P0SI   P0SB   gate_nand2 wn=1u wp=4u
+* P0SI drives the upper device of XBS2. Its fast rise at the start of a short
+* track then finds the stack node tied to P0SB, and it kicked that node 43 mV
+* above VDD at fast_1p32V_85C while the node floated below the lower device.
+XBS2  VDD VSS P0SI   P0S    P0SB   gate_nand2 wn=1u wp=4u
 
 * ---- Edge-rate loads ------------------------------------------------------------
 * These nodes drive little, so the Miller kick of their drivers' input edges
@@ -102,6 +105,7 @@ XKD2  P2D    VSS cap_cmim w=4u l=4u
 XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
 XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
+XKSP  SP     VSS cap_cmim w=4u l=4u                          $ the P0SIB edge lifted SP 57 mV above VDD
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core

@@ -20,22 +20,19 @@
 * ---- Primary clamps -------------------------------------------------------------
 XCL   PAD  IOVDD VSS padclamps
 
-* ---- Primary diodes -------------------------------------------------------------
-XDP1  PAD  IOVDD dpantenna w=1.26u l=27.78u
-XDP2  PAD  IOVDD dpantenna w=1.26u l=27.78u
-
-* ---- Secondary protection -------------------------------------------------------
+* ---- Secondary resistor ---------------------------------------------------------
 XRS   PAD  PADRES VSS rppd w=1u l=2u b=0
-XDSP  PADRES IOVDD dpantenna w=0.64u l=4.98u
 .ends padanalog
 
-* The input pads are the primary clamps alone, without the dpantenna diodes.
-* The kit's dparea model stopped transients with "timestep too small" at an
-* input pad held 2.2 V in reverse: the secondary diode in an sfdr run at
-* slow_1p32V_m40C and a primary diode in the test-mode runs at
-* slow_1p08V_m40C. The three diodes leak 19 pA and add 43 fF at 0.85 V and
-* 85 C, which the 50 ohm source absorbs (about 1 nV and 2 ps). The inputs use
-* the unprotected terminal, so the secondary resistor has nothing to drive.
+* The pads are modelled without their dpantenna diodes as well. The kit's dparea
+* model stopped transients with "timestep too small" at pads held 2 to 3 V in
+* reverse: an input pad's secondary diode in an sfdr run at slow_1p32V_m40C, an
+* input pad's primary diode in the test-mode runs at slow_1p08V_m40C, and the
+* test-bus pad's primary diode in a bootcheck run at slow_1p08V_m40C, at a CLK
+* rise that no other bench event met. The three diodes of a pad leak 19 pA and
+* add 43 fF at 0.85 V and 85 C, which the 50 ohm source or the 30 pF tester load
+* absorbs (under 3 uV over a 4 us hold on the bus). The inputs use the
+* unprotected terminal, so their pads are the primary clamps alone.
 .subckt padclamps PAD IOVDD VSS
 XCP   PAD  CPG  IOVDD IOVDD sg13_hv_pmos w=266.4u l=0.6u ng=40
 XRCP  CPG  IOVDD VSS  rppd w=0.5u l=12.9u b=0
