@@ -8,13 +8,13 @@
 .include lib/testmode.spice
 
 * ---- Inputs and starts --------------------------------------------------------------
-* The first sequence reads OUTP at +0.5 V and OUTN at -0.5 V, so each switch is
-* judged with its own input at 0.85 V, where its body effect is largest. The
-* input changes in the hold between the two parts. The second sequence is at
-* mid-scale. Each START pulse lies two clock periods ahead of its sequence's
-* first CLK fall, for the sequencer's synchronisers.
-VINP SRCP 0 pwl(0 0.85 14.30u 0.85 14.31u 0.35 27.80u 0.35 27.81u 0.6)
-VINN SRCN 0 pwl(0 0.35 14.30u 0.35 14.31u 0.85 27.80u 0.85 27.81u 0.6)
+* The first sequence is at +0.5 V throughout, so OUTP and OUTN are read from two
+* short-track samples taken alike, and their difference is the held
+* differential error. The second sequence is at mid-scale. Each START pulse
+* lies two clock periods ahead of its sequence's first CLK fall, for the
+* sequencer's synchronisers.
+VINP SRCP 0 pwl(0 0.85 27.80u 0.85 27.81u 0.6)
+VINN SRCN 0 pwl(0 0.35 27.80u 0.35 27.81u 0.6)
 VSTA STASRC 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.6u {vdd} 0.601u 0
 + 27.1u 0 27.101u {vdd} 27.6u {vdd} 27.601u 0)
 
@@ -43,24 +43,25 @@ while edge <= 8
 end
 
 * ---- Bootstrap error ----------------------------------------------------------------
-* The ordinary reading less the short-track one, at full scale less at mid-scale,
-* removes offset, gain error and the window's own charge error.
+* Each side's ordinary reading less its short-track one, OUTP less OUTN, at full
+* scale less at mid-scale. OUTP less OUTN removes the output common mode, which
+* the short track moves by a few millivolts with mismatch, and mid-scale removes
+* offset, gain error and the window's own charge error. bootstrap_p_mv and
+* bootstrap_n_mv are the parts that OUTP and OUTN carry.
 let errorp = (reading[0] - reading[1]) - (reading[4] - reading[5])
-let errorn = (reading[2] - reading[3]) - (reading[6] - reading[7])
+let errorn = (reading[3] - reading[2]) - (reading[7] - reading[6])
 let bootstrap_p_mv = 1000*errorp
 let bootstrap_n_mv = 1000*errorn
-let bootstrap_error_mv = bootstrap_p_mv
-if abs(bootstrap_n_mv) gt abs(bootstrap_error_mv)
-  let bootstrap_error_mv = bootstrap_n_mv
-end
+let bootstrap_error_mv = bootstrap_p_mv + bootstrap_n_mv
 * The threshold lies midway between the largest healthy error at the four
-* corners (12.76 mV, P side at slow_1p08V_85C) and the smallest error of a part
-* with both boost capacitors halved at a slow corner (14.16 mV, P side at
-* slow_1p08V_m40C), both on the extracted switch. Each margin is 0.7 mV.
-let threshold_mv = 13.45
+* corners (26.99 mV at slow_1p08V_85C) and the smallest error of a part with
+* both boost capacitors halved at a slow corner (29.92 mV at slow_1p08V_85C),
+* both on the extracted switch. Each margin is 1.46 mV.
+let threshold_mv = 28.45
 let margin_mv = threshold_mv - abs(bootstrap_error_mv)
 print bootstrap_p_mv
 print bootstrap_n_mv
+print bootstrap_error_mv
 print threshold_mv
 print margin_mv
 .endc

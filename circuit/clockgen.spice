@@ -61,8 +61,8 @@ XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u                   $ as XI1
 XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ sharp start of the timer
 XTP   TRC    TDRV   VDD VDD sg13_lv_pmos w=1u l=0.13u        $ holds the timer node at VDD until the start
 XTC   TRC    VSS    cap_cmim w=8.6u l=8.6u                   $ 111 fF
-XTR1  TRC    TRS    VSS rppd w=0.5u l=9.9u b=0               $ 5.1 kohm
-XTRN  TRS    TDRV   VSS VSS sg13_lv_nmos w=1.9u l=0.5u       $ about 1 kohm at full drive, a sixth of the timer resistance
+XTR1  TRC    TRS    VSS rppd w=0.5u l=11.1u b=0              $ 5.8 kohm
+XTRN  TRS    TDRV   VSS VSS sg13_lv_nmos w=5u l=0.5u         $ about 0.4 kohm at full drive, a fifteenth of the timer resistance
 XTIN  TRIP   TRC    VSS VSS sg13_lv_nmos w=2u l=0.4u         $ trip device, long for a small offset
 XTIP  TRIP   TRC    VDD VDD sg13_lv_pmos w=2u l=0.4u         $ as XTIN, trip a little below VDD/2
 XTOK  VDD VSS TRIP   TOK    gate_inv wn=1u wp=2u             $ drives XBE1 and XTRE

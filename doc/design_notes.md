@@ -376,6 +376,16 @@ chosen together.  Carried onto the short-track timer of note
 25, the same change gave 1.4551 V at fast_1p32V_85C, on the timer's own gates and the bootstrapped plate
 reset.
 
+The change is now adopted (commit a1f040e). The startup stop at 10 µs was the bench's own: the supply ramp
+ended exactly on the 21st CLK rise, so the bench's clock buffer switched at the corner of its own supply, and
+the dpantenna of the test-bus pad and the buffer's internal node were only where the simulator gave up. In
+the design review of that landing the 10 µs ramp ran through with reltol = 1e-4 (2.59 mV) and with method =
+trap (2.61 mV). The startup bench now ends its ramp at 9.9 µs, 100 ns ahead of that edge, and `signoff sim` of
+startup at fast_1p32V_85C on commit a1f040e gave 2.58 mV. The stress test-mode run now goes on through OUTN's
+short track, with the input's sign changed at the handover, so the two short tracks find the plates at
+opposite polarities. On commit f48a728 it gave 1.3675, 1.2641, 1.2956 and 1.2253 V at fast_1p32V_85C,
+typ_1p20V_25C, slow_1p08V_m40C and slow_1p08V_85C (extracted switch).
+
 ## 27. Short-track timer with a boosted reset in short tracks only
 
 In a short-track sample the transmission-gate plate reset stays off, and a third instance of the drawn
