@@ -23,12 +23,13 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 
 # The test-mode run ends in the hold after OUTN's short track, so both short
 # tracks are judged, one at each input polarity.
-# The other runs raise the charge tolerance tenfold to take longer steps at the
-# clock edges. The test-mode run keeps the default, because a step rejected
-# there reverses time in the Icarus co-simulation, which fails the run.
+# Every run keeps the default charge tolerance. With chgtol raised tenfold the
+# sine run stopped at slow_1p08V_m40C halfway up the supply ramp, where no
+# bench event falls, and in the test-mode run a rejected step reverses time in
+# the Icarus co-simulation.
 RUNS = (
-    ("sine_leak_in",   "stress_sine.spice",     3.5e-6,  "chgtol=1e-13"),
-    ("steps_leak_out", "stress_steps.spice",    4.5e-6,  "chgtol=1e-13"),
+    ("sine_leak_in",   "stress_sine.spice",     3.5e-6,  ""),
+    ("steps_leak_out", "stress_steps.spice",    4.5e-6,  ""),
     ("test_mode",      "stress_testmode.spice", 24.5e-6, ""),
 )
 STEP = "2n"

@@ -38,12 +38,16 @@ XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2 wn=0.5u        $ slow start of p0,
 * ---- Short-track reset pulse ----------------------------------------------------
 * In a short track the boosted reset stays on for about 15 ns, so the boosted
 * gate has settled before the window opens. ARM is set at its end and cleared
-* only by the CLK fall, so the timer stays tripped after the early end of the
-* track and the track cannot start again.
+* by the CLK fall, so the timer stays tripped after the early end of the track
+* and the track cannot start again.
 XDL   VDD VSS P1I    P1DL   gate_delay rlen=80u cside=18u    $ 15 ns short-mode pulse
 XSS   VDD VSS P1DL   SHORTF SELSB  gate_nand2                $ end of the pulse, short mode only
+* The latch is also held clear while SHORT is low. Cleared by TR alone it was
+* bistable in track, and a DC operating point in track could find it set.
+XTSN  VDD VSS TR     SHORTF TSHB   gate_nand2
+XTSI  VDD VSS TSHB   TSH    gate_inv
 XARM  VDD VSS SELSB  ARMB   ARM    gate_nand2                $ latch, set at the end of the pulse
-XARB  VDD VSS TR     ARM    ARMB   gate_nand2                $ latch, cleared by the CLK fall
+XARB  VDD VSS TSH    ARM    ARMB   gate_nand2                $ latch, cleared by the CLK fall or SHORT low
 XSPB  VDD VSS P1I    SHORTF SPB    gate_nand2 wn=0.5u wp=0.5u $ light load on P1I
 XSP   VDD VSS SPB    SP     gate_inv                        $ start of the pulse, not timed
 XPS   VDD VSS SP     ARMB   P0SIB  gate_nand2                $ the ARMB fall ends the pulse

@@ -245,3 +245,123 @@ every other block from the schematic.
 A copy with a 1 nA current source from GP to VSS gave a tester droop of 1.11 mV at fast_1p32V_85C on the
 schematic (``signoff sim`` of droop on commit a87adae), against 0.0047 mV for the healthy part in run C, so
 the droop screen catches a leaking plate.
+
+4. Review of the third landing
+------------------------------
+
+The third landing (commit b294dc8) and a plan for the short-track screen were reviewed, by runs on copies and
+by reading. Each finding is listed below with the run before, the fix and the run after. Run I is ``signoff
+run --release signoff/agahold.toml`` on commit e7da5da, in which bootswitch and holdcap are simulated from their
+extracted layouts and every other block from the schematic. The records outside CI were run once, with the
+fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and each failing sample is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 24 28
+
+   * - No.
+     - Case
+     - Run before
+     - Fix
+     - Run after
+   * - 21
+     - A bench event took back a circuit that met the stress row.
+     - Commit b37dcaf: startup at fast_1p32V_85C stopped at 10 µs, where the supply ramp ended on a CLK rise.
+       With the ramp ending at 9.9 µs it ran through (2.58 mV), as it did with reltol 1e-4 (2.59 mV) and method
+       trap (2.61 mV).
+     - The clock-logic and test-input change of design note 26 is back (commit a1f040e), and the startup ramp
+       ends 100 ns ahead of the CLK rise. Every other bench event was checked against the clock edges.
+     - ``signoff sim`` of startup at fast_1p32V_85C on commit a1f040e: 2.58 mV. Run I: startup R_STARTUP mV and
+       stress R_STRESS V over the corners, R_STRESS_FAST V at fast_1p32V_85C.
+   * - 22
+     - The short-track timer was judged by benches that never need it.
+     - Design note 25: the boosted plate reset acted in every track, and sfdr stopped at VINP at both slow
+       corners.
+     - The boosted reset (XBSR, a third bootswitch) acts in short-track samples only, on p0s; ordinary tracks
+       keep the transmission-gate reset (design note 27).
+     - The transmission gate reaches at most 0.15 mV in a short track and p0s at most 2 µV in ordinary
+       tracks. Run I: sfdr R_SFDR dB, noise R_NOISE µV, with no stop.
+   * - 23
+     - Only one of the two circuit faults was an entry.
+     - tests/faults/weak_boost.patch was written and not run.
+     - The patch is a ``[[fault]]`` that redraws the switch and fails the row bootcheck_tester (bootstrap
+       margin at both slow corners).
+     - Run I: caught (R_FAULT_WEAK). Healthy and weak errors in the table below.
+   * - 24
+     - The README did not open with its block diagram and results.
+     - It opened with a table of folders.
+     - The README opens with what agahold is, its block diagram and a table of every row's figure over the
+       corners, its limit, its source and its run.
+     - README, from run I.
+   * - 25
+     - The clock phase rows p0_length and nonoverlap cannot be met with the kit's corner pairing.
+     - Three attempts each in design notes 23 and 24, and the retimed cells of design note 26.
+     - Each row carries ``out_of_reach`` with its three records (doc/attempts) and stays printed with its
+       figure. The rows are not eased.
+     - Run I: nonoverlap R_NONOVERLAP ns and p0 R_P0 ns, recorded as out of reach.
+   * - 26
+     - The boosted plate reset could overstress its protection device.
+     - Design note 25's copy had XMOFF as wide as XMPR and reached 1.4551 V; the stress test-mode run held
+       VINP at 0.85 V only.
+     - XBSR is the drawn bootswitch, XMPR 4 µm against XMOFF 0.3 µm. The bench bootswitch_reset judges XMPR,
+       XMTG and XMIN of the cell as the reset at both plate polarities (row reset_stress), and the stress
+       test-mode run goes on through OUTN's short track with the input's sign changed.
+     - bootswitch_reset: 1.112 to 1.365 V (Vgd of XMTG at fast_1p32V_85C) in the release run of
+       signoff/bootswitch.toml. Run I: stress as in finding 21, every XBSR device judged.
+   * - 27
+     - The window follows rppd while the input-path time constant follows the transistors.
+     - An rppd-only timer gave healthy errors at slow_1p08V_85C above the weak part's at slow_1p08V_m40C
+       (design note 27).
+     - The timer's resistance has an NMOS at full drive in series (a fifteenth of it), set so that the healthy
+       errors at the two slow corners match, and bootcheck runs at the slow crossings with bcs passives.
+     - Healthy 26.32 and 26.99 mV at the slow corners. Crossings: R_CROSS.
+   * - 28
+     - The screen depends on the tester's source impedance.
+     - Analysis: the 50 Ω source is about a sixth of the path.
+     - The source impedance at the pins, up to 1 GHz, is a test condition of 50 Ω ± 2 Ω (datasheet, section 5).
+     - Healthy at 52 Ω: 27.11 mV at slow_1p08V_m40C and 27.87 mV at slow_1p08V_85C (pass by 1.34 and 0.58 mV).
+       Weak at 48 Ω at slow_1p08V_85C: 29.18 mV (fails by 0.73 mV). About 0.4 mV an ohm.
+   * - 29
+     - The mismatch runs must be placed where the margins are smallest, and the trip device sized for its
+       offset.
+     - With one output read a side, eight healthy samples at slow_1p08V_m40C gave P errors of 7.76 to 17.36 mV
+       against a 13.45 mV threshold, and four failed (design note 28).
+     - The trip inverter is 2/0.4 µm (about 3 mV, 4 ps). The check reads OUTP − OUTN of two short-track
+       samples at +0.5 V, which removes the output common mode that moved with mismatch.
+     - Healthy, eight samples: R_MM_COLD mV at slow_1p08V_m40C and R_MM_HOT mV at slow_1p08V_85C. Weak, eight
+       samples at slow_1p08V_85C: R_MM_WEAK mV. R_MM_VERDICT
+   * - 30
+     - The weak-boost fault at every corner would break the CPU budget.
+     - About 22 CPU-minutes at four corners.
+     - The fault fails bootcheck_tester, which holds bootcheck.margin_mv at the two slow corners only.
+     - R_CPU
+
+The bootstrap errors on the extracted switch are given in the table below, from ``signoff sim`` of bootcheck at
+each corner on the circuit of commit f61557f. The weak part has both boost capacitors halved (the fault's
+patch, layout drawn again). The N-side case halves XBSN's capacitor alone, on a schematic copy of the cell,
+with XBSP and XBSR extracted. The threshold is 28.45 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 18
+
+   * - Part
+     - typ_1p20V_25C
+     - slow_1p08V_m40C
+     - slow_1p08V_85C
+     - fast_1p32V_85C
+   * - Healthy
+     - 19.70
+     - 26.32
+     - 26.99
+     - 21.06
+   * - Both boost capacitors halved
+     - 21.03 (passes)
+     - 30.96 (fails)
+     - 29.92 (fails)
+     - 21.74 (passes)
+   * - N side alone halved
+     - not run
+     - 29.47 (fails)
+     - R_NSIDE_HOT
+     - not run

@@ -17,7 +17,9 @@ common mode (VCMI) during track, and the early phase p1e opens them first, so th
 p1e alone. In hold, flip switches connect the bottom plates to the OTA outputs, and the held difference appears
 at OUTP − OUTN with unity gain. A switched-capacitor CMFB holds the output common mode at VDD/2. The outputs are
 shorted in every track (output reset), and the input plates at the start of every track (plate reset, p0), so
-each sample starts from a known state. The block diagram is shown below.
+each sample starts from a known state. In the test mode's short-track sample a third bootstrapped switch
+shorts the plates instead, and an RC timer ends the track a few input-path time constants after it lets go.
+The block diagram is shown below.
 
 ```
              CLK FREEZE SHORT                         SELP SELN
@@ -43,10 +45,10 @@ bootstrapped switch and the hold capacitor array are also drawn (section 8).
 
 | Block | File | Contents |
 |---|---|---|
-| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.79 pF boost capacitor, protection device |
+| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.79 pF boost capacitor, protection device; one a side and one as the short-track plate reset |
 | holdcap | circuit/holdcap.spice | 2 × 2 pF of 0.25 pF cap_cmim units, common centroid, dummy ring |
 | switches | circuit/switches.spice | Bottom-plate, flip, output-reset and plate-reset switches |
-| clockgen | circuit/clockgen.spice | Non-overlap phases p1, p1e, p2, p0 and the short-track replica |
+| clockgen | circuit/clockgen.spice | Non-overlap phases p1, p1e, p2, p0, the short-track reset pulse p0s and the short-track RC timer |
 | gates | circuit/gates.spice | Inverter, NAND and NOR with stack-node keepers, RC delay cells |
 | ota | circuit/ota.spice | Folded-cascode OTA, PMOS inputs, 1.5 pF on each output, bias from IBIAS |
 | cmfb | circuit/cmfb.spice | Switched-capacitor CMFB to a VDD/2 rppd divider |
