@@ -26,14 +26,15 @@ The run that gave every figure below is described in the table below.
 | Item | Value |
 |---|---|
 | Command | `signoff run -j 4 signoff/crossings/agahold_crossings.toml` |
-| Commit at the start of the run | ab181e9 |
+| Commit at the start of the run | 93fa640 |
 | Verdict | FAIL |
-| CPU time, whole run (user + system) | 2127 s |
+| CPU time, whole run (user + system) | 1915 s |
 
-The input files had the states below, against commit ab181e9.
+The input files had the states below, against commit 93fa640.
 
 | File | State |
 |---|---|
+| `benches/bootcheck.sp` | as committed |
 | `benches/bootswitch_drive.sp` | as committed |
 | `benches/bootswitch_ron.sp` | as committed |
 | `benches/clockgen_phases.sp` | as committed |
@@ -46,12 +47,15 @@ The input files had the states below, against commit ab181e9.
 | `benches/lib/openloop.spice` | as committed |
 | `benches/lib/pad.spice` | as committed |
 | `benches/lib/powerup.spice` | as committed |
+| `benches/lib/sequencer_cosim.spice` | as committed |
 | `benches/lib/staircase.spice` | as committed |
 | `benches/lib/surround.spice` | as committed |
+| `benches/lib/testmode.spice` | as committed |
 | `benches/pm.sp` | as committed |
 | `benches/sfdr.sp` | as committed |
-| `build/gds/bootswitch.gds` | not committed (sha256 1191935ee016) |
-| `build/gds/holdcap.gds` | not committed (sha256 efea606035cb) |
+| `build/gds/bootswitch.gds` | not committed (sha256 0742023ce57b) |
+| `build/gds/holdcap.gds` | not committed (sha256 dddeccabda98) |
+| `build/sequencer.vvp` | not committed (sha256 19e669c1062c) |
 | `circuit/agahold.spice` | as committed |
 | `circuit/bootswitch.spice` | as committed |
 | `circuit/clockgen.spice` | as committed |
@@ -74,28 +78,30 @@ Blocks with a layout are simulated from their extracted layout (capacitance only
 | pm | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
 | sfdr | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
 | clockgen_phases | none | clockgen |
+| bootcheck | bootswitch, holdcap | clockgen, switches, ota, cmfb, refs, testmux |
 | bootswitch_ron | bootswitch | none |
 | bootswitch_drive | bootswitch | none |
 | holdcap_ratio | holdcap | none |
 
 ## 5. Results
 
-Each row's figure at each crossing is given in the table below. A figure outside the row's limit is marked missed, and a run that gave no figure is marked so. Where another corner's run failed, signoff keeps none of the row's figures, and the figure of a run whose log holds no error is read from that log and marked (log). The status is the run's verdict on the row.
+Each row's figure at each crossing is given in the table below. A figure outside the row's limit is marked missed, and a run that gave no figure is marked so. Where another corner's run failed, signoff keeps none of the row's figures, and the figure of a run whose log holds no error is read from that log and marked (log). A row that is judged at some crossings only is marked not run at the others. The status is the run's verdict on the row.
 
 | Row | Figure | Limit | slow_1p32V_m40C | fast_1p08V_85C | slow_bcsrc_1p08V_m40C | slow_bcsrc_1p08V_85C | fast_wcsrc_1p32V_85C | fast_wcsrc_1p08V_85C | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function | `function.max_error_mv` | ≤ 5 mV | 1.648 | 3.226 | 2.07 | 3.283 | 2.368 | 3.008 | pass |
-| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | no value | no value | no value | no value | no value | no value | error |
-| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | no value | no value | no value | no value | no value | no value | not judged |
-| pm_load | `pm.load_deg` | ≥ 60 deg | 95.57 | 89.96 | 73.21 | 96.85 | 89.19 | 90.57 | pass |
-| pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.7 | 103.2 | 85.75 | 110 | 102.7 | 104.1 | pass |
-| pm_cm | `pm.cm_deg` | ≥ 45 deg | 79.75 | 80.28 | 80.03 | 75.85 | 82.93 | 82.15 | pass |
-| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.7815 | 0.5952 | 0.6089 | 0.5957 | 0.7619 | 0.8101 | pass |
-| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.587 | 1.208 | 1.784 | 1.669 | 1.361 | 1.576 | pass |
-| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.436 | 1.135 | 1.878 | 1.754 | 1.165 | 1.4 | pass |
-| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 1.727 | 1.403 | 2.333 | 2.225 | 1.379 | 1.688 | pass |
-| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 2.99 | 2.123 | 2.57 | 2.444 | 2.922 | 3.034 (missed) | fail |
-| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 11.79 (missed) | 4.684 (missed) | 106 (missed) | 20.39 (missed) | 2.609 (missed) | 5.52 (missed) | fail |
+| function | `function.max_error_mv` | ≤ 5 mV | 1.584 | 3.459 | 2.062 | 3.287 | 2.295 | 3.254 | pass |
+| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | 98.33 | 71.2 | 91.79 | 79.8 | 91.86 | 68.76 | pass |
+| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | 98.33 | 71.2 (missed) | 91.79 | 79.8 | 91.86 | 68.76 (missed) | not judged |
+| pm_load | `pm.load_deg` | ≥ 60 deg | 95.35 | 89.91 | 73.54 | 96.57 | 89.17 | 90.52 | pass |
+| pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.5 | 103.2 | 86.69 | 109.7 | 102.7 | 104 | pass |
+| pm_cm | `pm.cm_deg` | ≥ 45 deg | 79.76 | 80.29 | 80 | 75.85 | 82.93 | 82.15 | pass |
+| p1e_lead | `clockgen_phases.p1e_lead_ns` | 0.5 to 1 ns | 0.7772 | 0.5874 | 0.6387 | 0.6184 | 0.7229 | 0.7897 | pass |
+| nonoverlap | `clockgen_phases.nonoverlap_ns` | 1 to 2 ns | 1.6 | 1.204 | 1.78 | 1.657 | 1.374 | 1.595 | pass |
+| p1e_after_p2 | `clockgen_phases.p1e_after_p2_ns` | ≥ 0 ns | 1.516 | 1.228 | 1.983 | 1.86 | 1.223 | 1.499 | pass |
+| p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 2.05 | 1.69 | 2.816 | 2.722 | 1.597 | 2.007 | pass |
+| p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 2.988 | 2.126 | 2.535 | 2.394 | 2.909 | 3.03 (missed) | fail |
+| short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 1.376 | 1.23 | 1.425 | 1.497 | 1.419 | 1.579 | pass |
+| bootcheck | `bootcheck.margin_mv` | ≥ 0 mV | not run | not run | -7.525 (missed) | -8.328 (missed) | not run | not run | fail |
 | ron | `bootswitch_ron.ron_ohm` | ≤ 150 ohm | 69.91 | 111 | 128 | 135 | 78.98 | 106.9 | pass |
 | gate_drive | `bootswitch_drive.drive_ratio` | ≥ 0.88 | 0.9219 | 0.8911 | 0.8989 | 0.8989 | 0.903 | 0.9089 | pass |
 | ratio | `holdcap_ratio.ratio` | 0.999 to 1.001 | 1 | 1 | 1 | 1 | 1 | 1 | pass |
@@ -106,25 +112,11 @@ The rows below missed their limit or gave no figure at a crossing.
 
 | Row | Corner | Figure | Reason |
 |---|---|---|---|
-| sfdr | slow_1p32V_m40C | no value | Error: incomplete or empty netlist |
-| sfdr | fast_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
-| sfdr | slow_bcsrc_1p08V_m40C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
-| sfdr | slow_bcsrc_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
-| sfdr | fast_wcsrc_1p32V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
-| sfdr | fast_wcsrc_1p08V_85C | no value | 1 of 6 runs gave no value: at slow_1p32V_m40C, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with dparea-instance d.xpdp.xdsp.d1, tran simulation(s) aborted and 1 more; see build/signoff/agahold_crossings/spec/sfdr/slow_1p32V_m40C/run.log |
-| sfdr_stretch | slow_1p32V_m40C | no value | Error: incomplete or empty netlist |
-| sfdr_stretch | fast_1p08V_85C | no value | the bench did not run |
-| sfdr_stretch | slow_bcsrc_1p08V_m40C | no value | the bench did not run |
-| sfdr_stretch | slow_bcsrc_1p08V_85C | no value | the bench did not run |
-| sfdr_stretch | fast_wcsrc_1p32V_85C | no value | the bench did not run |
-| sfdr_stretch | fast_wcsrc_1p08V_85C | no value | the bench did not run |
-| p0_length | fast_wcsrc_1p08V_85C | 3.034 | limit 2 to 3 ns |
-| short_window | slow_1p32V_m40C | 11.79 | limit 0.5 to 2 ns |
-| short_window | fast_1p08V_85C | 4.684 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_m40C | 106 | limit 0.5 to 2 ns |
-| short_window | slow_bcsrc_1p08V_85C | 20.39 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p32V_85C | 2.609 | limit 0.5 to 2 ns |
-| short_window | fast_wcsrc_1p08V_85C | 5.52 | limit 0.5 to 2 ns |
+| sfdr_stretch | fast_1p08V_85C | 71.2 | limit ≥ 74 dB |
+| sfdr_stretch | fast_wcsrc_1p08V_85C | 68.76 | limit ≥ 74 dB |
+| p0_length | fast_wcsrc_1p08V_85C | 3.03 | limit 2 to 3 ns |
+| bootcheck | slow_bcsrc_1p08V_m40C | -7.525 | limit ≥ 0 mV |
+| bootcheck | slow_bcsrc_1p08V_85C | -8.328 | limit ≥ 0 mV |
 
 The run's checks that did not pass: spec.
 
@@ -134,10 +126,11 @@ The wall time of each simulation is given in the table below (from its deck to t
 
 | Bench | slow_1p32V_m40C (s) | fast_1p08V_85C (s) | slow_bcsrc_1p08V_m40C (s) | slow_bcsrc_1p08V_85C (s) | fast_wcsrc_1p32V_85C (s) | fast_wcsrc_1p08V_85C (s) |
 |---|---|---|---|---|---|---|
-| function | 74 | 68 | 61 | 70 | 71 | 63 |
-| pm | 121 | 93 | 160 | 85 | 115 | 116 |
-| sfdr | 148 | 149 | 147 | 135 | 179 | 164 |
-| clockgen_phases | 14 | 14 | 15 | 18 | 15 | 14 |
-| bootswitch_ron | 0 | 0 | 0 | 0 | 0 | 1 |
+| function | 81 | 80 | 64 | 68 | 75 | 69 |
+| pm | 132 | 99 | 122 | 94 | 111 | 101 |
+| sfdr | 222 | 154 | 166 | 158 | 188 | 168 |
+| clockgen_phases | 23 | 22 | 17 | 19 | 23 | 20 |
+| bootcheck |  |  | 294 | 282 |  |  |
+| bootswitch_ron | 0 | 0 | 0 | 1 | 1 | 0 |
 | bootswitch_drive | 1 | 0 | 1 | 1 | 1 | 1 |
 | holdcap_ratio | 0 | 0 | 0 | 0 | 0 | 0 |
