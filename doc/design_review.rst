@@ -251,7 +251,7 @@ the droop screen catches a leaking plate.
 
 The third landing (commit b294dc8) and a plan for the short-track screen were reviewed, by runs on copies and
 by reading. Each finding is listed below with the run before, the fix and the run after. Run I is ``signoff
-run --release signoff/agahold.toml`` on commit e7da5da, in which bootswitch and holdcap are simulated from their
+run --release signoff/agahold.toml`` on commit fd37f2e, in which bootswitch and holdcap are simulated from their
 extracted layouts and every other block from the schematic. The records outside CI were run once, with the
 fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and each failing sample is kept.
 
@@ -271,8 +271,8 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
        trap (2.61 mV).
      - The clock-logic and test-input change of design note 26 is back (commit a1f040e), and the startup ramp
        ends 100 ns ahead of the CLK rise. Every other bench event was checked against the clock edges.
-     - ``signoff sim`` of startup at fast_1p32V_85C on commit a1f040e: 2.58 mV. Run I: startup R_STARTUP mV and
-       stress R_STRESS V over the corners, R_STRESS_FAST V at fast_1p32V_85C.
+     - ``signoff sim`` of startup at fast_1p32V_85C on commit a1f040e: 2.58 mV. Run I: startup 1.92 to 3.00 mV and
+       stress 1.225 to 1.366 V over the corners, 1.366 V at fast_1p32V_85C.
    * - 22
      - The short-track timer was judged by benches that never need it.
      - Design note 25: the boosted plate reset acted in every track, and sfdr stopped at VINP at both slow
@@ -280,13 +280,13 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
      - The boosted reset (XBSR, a third bootswitch) acts in short-track samples only, on p0s; ordinary tracks
        keep the transmission-gate reset (design note 27).
      - The transmission gate reaches at most 0.15 mV in a short track and p0s at most 2 µV in ordinary
-       tracks. Run I: sfdr R_SFDR dB, noise R_NOISE µV, with no stop.
+       tracks. Run I: sfdr 76.39 to 94.70 dB, noise 131.7 µV, with no stop.
    * - 23
      - Only one of the two circuit faults was an entry.
      - tests/faults/weak_boost.patch was written and not run.
      - The patch is a ``[[fault]]`` that redraws the switch and fails the row bootcheck_tester (bootstrap
        margin at both slow corners).
-     - Run I: caught (R_FAULT_WEAK). Healthy and weak errors in the table below.
+     - Run I: caught, errors 31.18 and 30.03 mV at slow_1p08V_m40C and slow_1p08V_85C against 28.45 mV. Healthy and weak errors in the table below.
    * - 24
      - The README did not open with its block diagram and results.
      - It opened with a table of folders.
@@ -298,7 +298,7 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
      - Three attempts each in design notes 23 and 24, and the retimed cells of design note 26.
      - Each row carries ``out_of_reach`` with its three records (doc/attempts) and stays printed with its
        figure. The rows are not eased.
-     - Run I: nonoverlap R_NONOVERLAP ns and p0 R_P0 ns, recorded as out of reach.
+     - Run I: nonoverlap 1.02 to 2.25 ns and p0 2.04 to 3.52 ns, recorded as out of reach.
    * - 26
      - The boosted plate reset could overstress its protection device.
      - Design note 25's copy had XMOFF as wide as XMPR and reached 1.4551 V; the stress test-mode run held
@@ -314,7 +314,7 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
        (design note 27).
      - The timer's resistance has an NMOS at full drive in series (a fifteenth of it), set so that the healthy
        errors at the two slow corners match, and bootcheck runs at the slow crossings with bcs passives.
-     - Healthy 26.32 and 26.99 mV at the slow corners. Crossings: R_CROSS.
+     - Healthy 26.32 and 26.99 mV at the slow corners. Crossings: crossings run on commit 93fa640 (doc/crossings.md): the healthy part misses the threshold at both slow crossings with bcs passives (margins −7.53 and −8.33 mV, windows 1.43 and 1.50 ns). Open, in signoff/pending.
    * - 28
      - The screen depends on the tester's source impedance.
      - Analysis: the 50 Ω source is about a sixth of the path.
@@ -328,8 +328,9 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
        against a 13.45 mV threshold, and four failed (design note 28).
      - The trip inverter is 2/0.4 µm (about 3 mV, 4 ps). The check reads OUTP − OUTN of two short-track
        samples at +0.5 V, which removes the output common mode that moved with mismatch.
-     - Healthy, eight samples: R_MM_COLD mV at slow_1p08V_m40C and R_MM_HOT mV at slow_1p08V_85C. Weak, eight
-       samples at slow_1p08V_85C: R_MM_WEAK mV. R_MM_VERDICT
+     - Healthy, eight samples: 25.15 to 27.27 mV at slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C, all
+       passing. Weak, eight samples at slow_1p08V_85C: 28.88 to 30.50 mV, all failing. Run with
+       signoff/records/bootcheck_records.toml.
    * - 30
      - The weak-boost fault at every corner would break the CPU budget.
      - About 22 CPU-minutes at four corners.
@@ -363,5 +364,5 @@ with XBSP and XBSR extracted. The threshold is 28.45 mV.
    * - N side alone halved
      - not run
      - 29.47 (fails)
-     - R_NSIDE_HOT
+     - stopped at 23.5 µs (VINP); 29.22 (trap) and 28.63 (reltol 1e-4), fails
      - not run

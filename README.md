@@ -4,10 +4,87 @@ agahold is a differential bootstrapped sample-and-hold for the 12-bit SAR conver
 IHP SG13G2 sg13_lv devices for a 1.08 to 1.32 V supply and −40 to 85 °C. It samples a 1.0 Vpp differential
 input at 2 MS/s onto 2 pF hold capacitors through bootstrapped NMOS switches, and holds the sample at its outputs
 through a flip-around folded-cascode OTA. A test mode places either output on one analog test pad, so a tester
-can screen hold droop and a failed bootstrap circuit. The datasheet (doc/datasheet.md) describes the circuit,
-its pins, its figures over the corners, the test procedure, the real-number model and the drawn blocks.
+can screen hold droop and a failed bootstrap circuit. The block diagram is shown below.
 
-## 1. Contents
+```
+             CLK FREEZE SHORT                         SELP SELN
+                   |                                       |
+               +--------+  p1 p1e p2 p0 p0s            +-------+
+               |clockgen|----------------------+       |testmux|---- TEST
+               +--------+                      |       +-------+
+                                               |           |
+ VINP --[bootswitch]-- XP --+--||-- GP --+     |     +-----+------ OUTP
+                            |   holdcap  |  +--+--+  |
+             [bootswitch]   +-[flip]--------|     |--+
+             (reset, p0s)                +--| ota |
+                            +-[flip]--------|     |--+
+                            |   holdcap  |  +--+--+  |
+ VINN --[bootswitch]-- XN --+--||-- GN --+     |     +-----+------ OUTN
+                                               |           |
+                         refs (VCMI)      cmfb (VDD/2)  switches
+                                                        (reset)
+```
+
+The third bootswitch shorts XP to XN in the test mode's short-track sample only. The datasheet
+(doc/datasheet.md) describes the circuit, its pins, its figures over the corners, the test procedure, the
+real-number model and the drawn blocks.
+
+## 1. Results
+
+The table below gives each row of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml with
+its figure over the corners (least to greatest) and its limit. Every figure comes from run I, `signoff run
+--release` of each configuration on commit fd37f2e. In the rows of agahold the bootstrapped switches and the
+hold capacitors are simulated from their extracted layouts and every other block from the schematic with its
+estimated wire loads (schematic, drawn blocks extracted). The clock phase rows simulate the schematic clock
+generator alone, the model rows come from the real-number model against the transistors, and the rows of
+bootswitch and holdcap simulate each drawn block alone from its extraction. The corners are typ_1p20V_25C,
+slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and fast_1p32V_85C (bcs passives), and the mismatch rows
+use fixed-seed samples at the corner named.
+
+The main rows of agahold are given in the table below, with the bootstrap errors behind its check margins in
+section 4 of the datasheet.
+
+| Row | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Limit | Source |
+|---|---|---|---|---|---|---|
+| Held-sample error (function, function_typ) | 1.971 | 1.923 | 2.998 | 2.628 | ≤ 5 mV | schematic, drawn blocks extracted |
+| Held-sample error after power-up (startup) | 1.961 | 1.922 | 2.998 | 2.592 | ≤ 5 mV | schematic, drawn blocks extracted |
+| SFDR (sfdr, sfdr_stretch) | 94.61 | 94.70 | 76.39 | 89.95 | ≥ 66 dB, ≥ 74 dB stretch | schematic, drawn blocks extracted |
+| SFDR, 8 mismatch samples (sfdr_mismatch) | 93.55 to 94.54 | | | | ≥ 66 dB | schematic, drawn blocks extracted |
+| Output noise, .noise plus kT/C estimate (noise) | 131.7 | | | | ≤ 150 µV | schematic, drawn blocks extracted |
+| Settling error at 200 ns (settling) | | 0.0021 | 0.0063 | | ≤ 0.25 mV | schematic, drawn blocks extracted |
+| Droop, 2 µs test-mode hold (droop) | | | | 0.0043 | ≤ 1 mV | schematic, drawn blocks extracted |
+| Droop, 8 mismatch samples (droop_mismatch) | | | | 0.0036 to 0.0054 | ≤ 1 mV | schematic, drawn blocks extracted |
+| Phase margin, next-stage load (pm_load) | 91.80 | 77.89 | 97.82 | 88.70 | ≥ 60 degrees | schematic, drawn blocks extracted |
+| Phase margin, test pad (pm_pad) | 105.3 | 91.05 | 110.6 | 102.0 | ≥ 45 degrees | schematic, drawn blocks extracted |
+| Phase margin, common-mode loop (pm_cm) | 80.42 | 82.08 | 78.64 | 81.43 | ≥ 45 degrees | schematic, drawn blocks extracted |
+| Largest device voltage (stress) | 1.256 | 1.297 | 1.225 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
+| Power (power) | 0.156 | | | | ≤ 0.8 mW | schematic, drawn blocks extracted |
+| Bootstrap check margin, healthy part (bootcheck, bootcheck_tester) | 8.698 | 2.046 | 1.431 | 7.398 | ≥ 0 mV | schematic, drawn blocks extracted |
+| Offset sigma, 30 mismatch samples (offset) | 1.413 | | | | < 2 mV stretch | schematic, drawn blocks extracted |
+| Model against the transistors, rms (model) | 0.313 | | | | ≤ 1 mV | model and schematic |
+| Fitted on-resistance (model_ron) | 85.69 | 118.1 | 126.5 | 80.31 | ≤ 150 Ω | model fit |
+| Fitted closed-loop time constant (model_tau) | | 13.19 | 14.24 | | ≤ 15 ns | model fit |
+| Fall of p1e ahead of p1 (p1e_lead) | 0.677 | 0.870 | 0.843 | 0.543 | 0.5 to 1 ns | schematic clock generator |
+| Rise of p2 after the fall of p1 (nonoverlap) | 1.409 | 2.254 | 2.093 | 1.024 | 1 to 2 ns, out of reach | schematic clock generator |
+| Rise of p1e after the fall of p2 (p1e_after_p2) | 1.400 | 2.400 | 2.238 | 0.980 | ≥ 0 ns | schematic clock generator |
+| Rise of p1 after the fall of p2 (p1_after_p2) | 1.929 | 3.319 | 3.165 | 1.313 | ≥ 0 ns | schematic clock generator |
+| Plate reset p0 (p0_length) | 2.538 | 3.522 | 3.392 | 2.035 | 2 to 3 ns, out of reach | schematic clock generator |
+| Short track window (short_window) | 1.330 | 1.748 | 1.847 | 1.098 | 0.5 to 2 ns | schematic clock generator |
+| Switch on-resistance (bootswitch: ron) | 86.98 | 120.5 | 128.5 | 80.91 | ≤ 150 Ω | extracted switch |
+| Boosted gate drive over VDD (bootswitch: gate_drive) | 0.910 | 0.916 | 0.916 | 0.887 | ≥ 0.88 | extracted switch |
+| Device voltage of the switch as plate reset (bootswitch: reset_stress) | 1.239 | 1.116 | 1.112 | 1.365 | ≤ 1.37 V | extracted switch |
+| P over N hold capacitance (holdcap: ratio) | 1.000 | 1.000 | 1.000 | 1.000 | 0.999 to 1.001 | extracted array |
+
+The sequencer's bench, reset test and flow give 0 failures, 0 unknown outputs, 19.06 ns of setup slack, 0.154
+ns of hold slack and 0 routing violations. The rule margins of the drawn blocks are 12.91 µm (LU.b), at least
+2.0 µm (Metal1) and 0.36 µm (Metal2 to 5) in bootswitch, and 1.40 µm (Metal2 to 5) in holdcap. The three planted
+faults of agahold (an OTA tail at a quarter of its width, which moves the fitted time constant, a sequencer
+that raises SELN in the period in which SELP falls, and both boost capacitors halved, which fails the
+bootstrap check at 1.08 V with errors of 31.18 and 30.03 mV against its 28.45 mV threshold) and the layout fault
+of bootswitch were caught. The stress row holds 4 mV of margin at fast_1p32V_85C (1.3660 V), on PMOS devices of
+the extracted switch XBSP in the test-mode run.
+
+## 2. Contents
 
 The project holds the sources listed below. Build files go to build/, which is never committed.
 
@@ -20,11 +97,11 @@ The project holds the sources listed below. Build files go to build/, which is n
 | model/ | Real-number model, its fit, the fitted parameter files and the records made with it |
 | benches/ | ngspice decks and command benches, and the sequencer's testbenches |
 | agahold_measure/ | Measurement package used by the benches (spectrum, settling, droop) |
-| signoff/ | Sign-off configurations, the locked limits and the list of open items (pending) |
+| signoff/ | Sign-off configurations, the locked limits, the list of open items (pending), and the crossings and mismatch records configurations, which CI does not run |
 | tests/ | pytest cases, their inputs and the planted faults |
-| doc/ | Datasheet, design review, design notes, records and plots |
+| doc/ | Datasheet, design review, design notes, the records of out-of-reach rows (doc/attempts), crossings, model records and plots |
 
-## 2. Running
+## 3. Running
 
 The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
 the kit's OpenROAD flow scripts under FLOW_HOME with OpenROAD and Yosys, KLayout with its Python module, Icarus
@@ -49,66 +126,35 @@ are listed below.
 | `make params` | Fits the model at each corner and writes model/params/ (`make weak_boost` for the weak boost capacitor) |
 | `make records` | Long spectrum and ramp through the model at each corner, into doc/model_records.md |
 | `make crossings` | Corner crossings of the shortest benches, into doc/crossings.md |
+| `signoff sim signoff/records/bootcheck_records.toml bootcheck --corner CORNER` | Bootstrap check under eight fixed-seed mismatch samples, outside CI |
 | `python3 doc/plots.py` | Datasheet plots from the last `signoff run signoff/agahold.toml` |
 
-## 3. Sign-off
+## 4. Sign-off
 
-Run H is `signoff run signoff/agahold.toml` on commit 8e1fdeb, which gives the datasheet its figures. It
-ended SIGNOFF OPEN: every failure is on the list of open items, both planted faults of agahold (an OTA tail
-at a quarter of its width, which the fitted time constant catches, and a sequencer that raises SELN in the
-period in which SELP falls) were caught, and the model row was met at 0.32 mV. The bootswitch and holdcap
-configurations end SIGNOFF PASS.
+Run I is `signoff run --release` of each configuration in signoff/ on commit fd37f2e. It ended SIGNOFF PASS
+for bootswitch and holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of its 30 rows
+passed, and nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each
+(doc/attempts). Its lock and faults checks passed. CI runs `signoff run` without `--release`, which ends the
+same way.
 
-`signoff run --release`, which allows nothing to stay open, was run once on each configuration on commit
-8e1fdeb. It ended SIGNOFF PASS for bootswitch and holdcap and SIGNOFF FAIL for agahold, whose spec check
-failed on the four open rows below and passed its other 25 items. The lock and faults checks passed.
+The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
-The open rows are listed below with their figures from run H. The reasons and the attempts made stand in
-signoff/pending and in the design notes (doc/design_notes.md).
-
-| Row | Figure | Limit |
+| Item | Figure | Limit |
 |---|---|---|
-| stress | 1.469 V at fast_1p32V_85C | ≤ 1.37 V |
-| nonoverlap | 2.25 ns at slow_1p08V_m40C | 1 to 2 ns |
-| p0_length | 3.56 ns at slow_1p08V_m40C | 2 to 3 ns |
-| short_window | 2.24 to 124.9 ns | 0.5 to 2 ns |
+| nonoverlap | 2.254 ns at slow_1p08V_m40C, 2.093 ns at slow_1p08V_85C | 1 to 2 ns, out of reach |
+| p0_length | 3.522 ns at slow_1p08V_m40C, 3.392 ns at slow_1p08V_85C | 2 to 3 ns, out of reach |
+| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV (doc/crossings.md, commit 93fa640) | ≥ 0 mV |
+| p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
+| Model parameter files (model/params) | fitted before the short-track timer, window 6.48 ns at typical | the circuit's 1.33 ns |
 
-The bootstrap check passes every healthy part, but its window cannot yet tell a half-value boost capacitor
-from a healthy one, so the planted weak boost capacitor (tests/faults/weak_boost.patch) is written and is not
-an entry. Fourth attempts at the short window and at the stress row met their rows in runs of one bench at
-one corner and were not adopted, because each stopped another bench with "timestep too small" (design notes
-25 and 26). The corner crossings are recorded in doc/crossings.md (run on commit ab181e9).
+The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed
+mismatch samples of the healthy part at each slow corner and of the weak part at slow_1p08V_85C, the healthy
+and the weak part at the ends of the 50 Ω ± 2 Ω source tolerance, and a part with only the N side's capacitor
+halved. Every healthy case passed and every weak case failed, with the figures in section 5 of the datasheet
+and in the design review. The N-side case at slow_1p08V_85C is the exception: its run stopped with "timestep
+too small" at the start of OUTN's short track, and it failed the threshold in the same deck run with method =
+trap or reltol = 1e-4.
 
-## 4. Simulation time
+## 5. Simulation time
 
-Run H took 18.5 minutes and 125 CPU-minutes (user and system) on 8 cores for signoff/agahold.toml. `time bash
-.ci/run` on a clean clone of commit 4978b6b with an empty HOME, whose circuits and benches are those of run
-H, exited 0 in 19.5 minutes with 140.1 CPU-minutes (user 139.3, system 0.8) on 8 cores. It ended SIGNOFF OPEN
-for agahold, with both faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
-passed. The same circuits and benches took 169.8 CPU-minutes and 23.5 minutes on commit 2ba7707, so the CPU
-time of one run varies by about a fifth on this machine. Both are within the 30 minutes and 180 CPU-minutes
-aimed at, and a machine with 2 cores needs about 70 to 85 minutes.
-
-The CPU time of each bench in run H is given below, summed over its runs, from the start of each deck or
-command to the end of its log.
-
-| Bench | Runs | CPU-minutes | Per run (s) |
-|---|---|---|---|
-| sfdr | 12 | 36.0 | 180 |
-| droop | 9 | 23.5 | 156 |
-| bootcheck | 4 | 21.8 | 327 |
-| stress | 4 | 9.1 | 136 |
-| offset | 30 | 9.0 | 18 |
-| startup | 4 | 8.1 | 122 |
-| pm | 4 | 7.1 | 107 |
-| model | 4 | 6.4 | 96 |
-| function | 4 | 5.5 | 83 |
-| settling | 2 | 1.4 | 41 |
-| sequencer_flow | 1 | 1.3 | 75 |
-| power | 1 | 1.3 | 75 |
-| clockgen_phases | 4 | 0.9 | 13 |
-| noise | 1 | 0.6 | 35 |
-| sequencer | 1 | 0.1 | 4 |
-| sequencer_reset | 1 | under 0.1 | under 1 |
-| faults of agahold (model_tau at both slow corners, the sequencer bench) | 3 | about 3 | |
-| bootswitch and holdcap configurations, with the layout fault | | about 1.5 | |
+TIME_TEXT

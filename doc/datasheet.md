@@ -89,34 +89,34 @@ SELN of the sampler and changes them only while CLK is low.
 
 ## 3. Electrical characteristics
 
-Every figure below comes from run H, `signoff run signoff/agahold.toml` on commit 8e1fdeb. Its transistor
-runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the other
-blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices, 50 Ω
-sources, kit standard-cell buffers and the next stage's 2 pF load. The corners are typ_1p20V_25C (typ),
+Every figure below comes from run I, `signoff run --release signoff/agahold.toml` on commit fd37f2e. Its
+transistor runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the
+other blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices,
+50 Ω sources, kit standard-cell buffers and the next stage's 2 pF load. The corners are typ_1p20V_25C (typ),
 slow_1p08V_m40C and slow_1p08V_85C (slow, wcs passives) and fast_1p32V_85C (fast, bcs passives). Min and max
 are taken over the corners named, and the mismatch rows over eight fixed-seed samples at the corner named.
 The main figures are given in the table below.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Held-sample error | Nine DC levels over ±0.5 V, every corner | 1.95 | 1.95 | 3.02 | ≤ 5 | mV |
-| Held-sample error after power-up | Supply ramped from 0 V in 10 µs, every corner | 1.93 | 1.93 | 3.02 | ≤ 5 | mV |
-| SFDR | 0.96875 MHz, 1.0 Vpp, 64-point coherent record, every corner | 76.70 | 94.54 | 94.54 | ≥ 66 | dB |
-| SFDR under mismatch | typ, eight samples | 93.84 | | 95.21 | ≥ 66 | dB |
+| Held-sample error | Nine DC levels over ±0.5 V, every corner | 1.92 | 1.97 | 3.00 | ≤ 5 | mV |
+| Held-sample error after power-up | Supply ramped from 0 V in 9.9 µs, every corner | 1.92 | 1.96 | 3.00 | ≤ 5 | mV |
+| SFDR | 0.96875 MHz, 1.0 Vpp, 64-point coherent record, every corner | 76.39 | 94.61 | 94.70 | ≥ 66 | dB |
+| SFDR under mismatch | typ, eight samples | 93.55 | | 94.54 | ≥ 66 | dB |
 | Output noise | typ, .noise of the hold state from 1 kHz to 10 GHz plus 2kT/(β·Cs), an estimate | | 131.7 | | ≤ 150 | µV rms |
-| Settling error | 1.0 V step, 200 ns into the hold, slow at −40 and 85 °C | 0.0017 | | 0.0067 | ≤ 0.25 | mV |
-| Droop | 2 µs test-mode hold, fast | | | 0.0047 | ≤ 1 | mV |
-| Droop under mismatch | fast, eight samples | 0.0044 | | 0.0064 | ≤ 1 | mV |
-| Phase margin, next-stage load | Hold, every corner | 77.2 | 91.9 | 98.1 | ≥ 60 | degrees |
-| Phase margin, test pad | Hold, OUTP on the bus, every corner | 89.8 | 105.4 | 110.9 | ≥ 45 | degrees |
+| Settling error | 1.0 V step, 200 ns into the hold, slow at −40 and 85 °C | 0.0021 | | 0.0063 | ≤ 0.25 | mV |
+| Droop | 2 µs test-mode hold, fast | | | 0.0043 | ≤ 1 | mV |
+| Droop under mismatch | fast, eight samples | 0.0036 | | 0.0054 | ≤ 1 | mV |
+| Phase margin, next-stage load | Hold, every corner | 77.9 | 91.8 | 97.8 | ≥ 60 | degrees |
+| Phase margin, test pad | Hold, OUTP on the bus, every corner | 91.1 | 105.3 | 110.6 | ≥ 45 | degrees |
 | Phase margin, common-mode loop | Hold, every corner | 78.6 | 80.4 | 82.1 | ≥ 45 | degrees |
-| Largest device voltage | Tracking and hold, test mode included, every corner | 1.214 | 1.339 | 1.469 | ≤ 1.37 | V |
+| Largest device voltage | Tracking and hold, test mode at both input polarities, every corner | 1.225 | 1.256 | 1.366 | ≤ 1.37 | V |
 | Power | typ, 2 MS/s, bias included | | 0.156 | | ≤ 0.8 | mW |
-| Bootstrap check margin | Healthy part against the 3.0 mV threshold, every corner | 2.07 | 2.76 | 2.76 | ≥ 0 | mV |
-| Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.54 | | < 2 (stretch) | mV |
+| Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner | 1.43 | 8.70 | 8.70 | ≥ 0 | mV |
+| Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.41 | | < 2 (stretch) | mV |
 
-The SFDR stretch row (74 dB) is met at every corner, with its least figure of 76.70 dB at slow_1p08V_85C, and
-so is the offset stretch row. The largest device voltage misses its limit at fast_1p32V_85C (section 10).
+The SFDR stretch row (74 dB) is met at every corner, with its least figure of 76.39 dB at slow_1p08V_85C, and
+so is the offset stretch row.
 
 The rows of the model, the budgets that its fitted parameters are held to, and the test sequencer are given
 below. The model's figures compare it with a transistor run of the whole circuit as above. The sequencer's
@@ -124,36 +124,40 @@ come from its RTL in Icarus and from its routed layout.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Model against the transistors | rms error of 16 held samples, full-scale sine | 0.24 | 0.32 | 0.50 | ≤ 1 at typ | mV |
+| Model against the transistors | rms error of 16 held samples, full-scale sine, typ | | 0.313 | | ≤ 1 | mV |
 | Fitted on-resistance | Worst over 0.33 to 0.87 V, every corner | 80.3 | 85.7 | 126.5 | ≤ 150 | Ω |
-| Fitted closed-loop time constant | Hold, slow at −40 and 85 °C | 12.97 | | 14.12 | ≤ 15 | ns |
+| Fitted closed-loop time constant | Hold, slow at −40 and 85 °C | 13.19 | | 14.24 | ≤ 15 | ns |
 | Sequencer bench failures | Three runs around the model | | 0 | | 0 | |
 | Unknown outputs after reset | Icarus, inputs unknown or toggling | | 0 | | 0 | |
-| Setup slack | Routed, slow and fast Liberty, 5% derate | 19.06 | | 19.61 | ≥ 0 | ns |
-| Hold slack | Routed, slow and fast Liberty, 5% derate | 0.154 | | 0.434 | ≥ 0 | ns |
+| Setup slack | Routed, slow and fast Liberty, 5% derate | 19.06 | | | ≥ 0 | ns |
+| Hold slack | Routed, slow and fast Liberty, 5% derate | 0.154 | | | ≥ 0 | ns |
 | Routing violations | Detailed router | | 0 | | 0 | |
 
 ## 4. Phases and timing
 
 The clock generator turns CLK into the phases below with transistor delays and kit RC cells. The figures come
 from the clockgen_phases bench on the schematic, with each phase line loaded by the gates that it drives, in
-run H. They are given in ns in the table below.
+run I. They are given in ns in the table below.
 
 | Phase timing | Typ | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Limit |
 |---|---|---|---|---|---|
-| Fall of p1e ahead of the fall of p1 | 0.68 | 0.85 | 0.83 | 0.56 | 0.5 to 1 ns |
-| Rise of p2 after the fall of p1 | 1.40 | 2.25 | 2.09 | 1.02 | 1 to 2 ns |
-| Rise of p1e after the fall of p2 | 1.31 | 2.28 | 2.12 | 0.91 | ≥ 0 ns |
-| Rise of p1 after the fall of p2 | 1.60 | 2.76 | 2.62 | 1.10 | ≥ 0 ns |
-| Plate reset p0, normal mode | 2.55 | 3.56 | 3.38 | 2.01 | 2 to 3 ns |
-| Short track window, SHORT high | 7.10 | 124.9 | 24.0 | 2.24 | 0.5 to 2 ns |
+| Fall of p1e ahead of the fall of p1 | 0.68 | 0.87 | 0.84 | 0.54 | 0.5 to 1 ns |
+| Rise of p2 after the fall of p1 | 1.41 | 2.25 | 2.09 | 1.02 | 1 to 2 ns |
+| Rise of p1e after the fall of p2 | 1.40 | 2.40 | 2.24 | 0.98 | ≥ 0 ns |
+| Rise of p1 after the fall of p2 | 1.93 | 3.32 | 3.17 | 1.31 | ≥ 0 ns |
+| Plate reset p0, normal mode | 2.54 | 3.52 | 3.39 | 2.04 | 2 to 3 ns |
+| Short track window, end of p0s to the fall of p1e | 1.33 | 1.75 | 1.85 | 1.10 | 0.5 to 2 ns |
 
 Every gap that keeps two switches from conducting together (p1e and p1 after p2, p2 after p1) is positive at
 every corner. The p1-to-p2 gap and p0 grow beyond their ranges at the slow corners because the kit pairs its
 large-resistance and large-capacitance passives with the slow transistors, so an RC delay grows 1.49 times and a
-gate delay about three times from the fast corner to the slow one. The short track window is the first cut's.
-Its replica is a follower that barely reaches the detector's threshold at 1.08 V, so the window is far longer
-than the 0.5 to 2 ns (a few input-path time constants) of the specification.
+gate delay about three times from the fast corner to the slow one. Both rows are recorded as out of reach after
+three attempts each (doc/attempts).
+
+In a short-track sample the plate reset is the boosted one (p0s, 12.6 to 19.4 ns), and the edge that ends it
+starts an RC timer of 5.8 kΩ of rppd and a 5/0.5 µm NMOS at full drive into 111 fF of cap_cmim. The timer's trip
+drops p1e, so the window runs from the end of p0s to the fall of p1e. The NMOS carries a fifteenth of the timer
+resistance, so that the window follows the switches' time constant across the two slow corners.
 
 ## 5. Test mode
 
@@ -260,23 +264,23 @@ agahold_model #(.PARAMETERS("model/params/slow_1p08V_85C.txt")) sampler (
 
 The model bench runs the fits, then the whole circuit as transistors and the model in Icarus on the same
 16-sample full-scale sine, and compares their held samples 10 ns before the end of each hold. Its figures in
-run H are given below.
+run I are given below.
 
 | Figure | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| rms error against the transistors (mV) | 0.318 | 0.260 | 0.242 | 0.497 |
+| rms error against the transistors (mV) | 0.313 | 0.196 | 0.252 | 0.424 |
 | On-resistance over 0.33 to 0.87 V (Ω) | 74.6 to 85.7 | 95.1 to 118.1 | 107.0 to 126.5 | 73.4 to 80.3 |
-| Closed-loop time constant (ns) | 10.38 | 12.97 | 14.12 | 10.76 |
-| Slew rate (V/µs, differential) | 8.54 | 20.15 | 8.12 | 8.97 |
-| Static gain error (%) | 0.377 | 0.331 | 0.498 | 0.446 |
-| Injected charge (fC) | 0.147 | −0.620 | −0.516 | 0.969 |
+| Closed-loop time constant (ns) | 10.47 | 13.19 | 14.24 | 10.88 |
+| Slew rate (V/µs, differential) | 8.48 | 19.31 | 8.03 | 8.93 |
+| Static gain error (%) | 0.384 | 0.343 | 0.506 | 0.457 |
+| Injected charge (fC) | 0.095 | −0.452 | −0.363 | 0.719 |
 | Hold capacitor (pF) | 2.022 | 2.220 | 2.221 | 1.825 |
-| Sampling delay after the CLK fall (ns) | 1.06 | 2.15 | 2.07 | 0.59 |
-| CPU time of the bench (s) | 101.5 | 93.6 | 92.1 | 85.4 |
+| Sampling delay after the CLK fall (ns) | 1.07 | 2.16 | 2.04 | 0.61 |
+| CPU time of the bench (s) | 75.1 | 72.0 | 71.7 | 72.2 |
 
 The model reproduces the static error and the settling of the transistors, but its only odd-order distortion
 is the cubic injection term, fitted to five DC levels, so its spectrum is far cleaner than the transistors'
-(126.34 dB SFDR at typ_1p20V_25C in the records against 94.54 dB from the transistors in run H). The records too long for CI (a 4096-point spectrum and a
+(126.34 dB SFDR at typ_1p20V_25C in the records against 94.61 dB from the transistors in run I). The records too long for CI (a 4096-point spectrum and a
 2048-sample ramp at each corner) are in the model records document (doc/model_records.md), and their SFDR and
 INL do not stand in for the transistor rows.
 
@@ -286,7 +290,7 @@ rtl/sequencer.sv is synthesisable SystemVerilog. Its registers switch on the CLK
 registered, so they change only while CLK is low, and every output is low after reset and while TEST_EN is low.
 It goes through the kit's OpenROAD flow by flow/config.mk, on the kit's standard cells, and is then timed at the
 slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5% derate on the routed parasitics.
-start and test_en are constrained as asynchronous inputs to their synchronisers. The results of run H are
+start and test_en are constrained as asynchronous inputs to their synchronisers. The results of run I are
 given below.
 
 | Figure | Slow Liberty | Fast Liberty |
@@ -320,11 +324,11 @@ side and the plate reset), with the n-well of the boost PMOS on the boost capaci
 beside the NMOS row. The array is the 4 × 4 common-centroid core of circuit/holdcap.spice inside a ring of 20
 dummies, with GP and GN routed alike. Every bench of the sampler simulates both blocks from their extracted
 layouts (capacitance only). The figures of each block alone are given below, from `signoff run --release` of its
-own configuration on commit 8e1fdeb, which ended SIGNOFF PASS for both.
+own configuration on commit fd37f2e (run I), which ended SIGNOFF PASS for both.
 
 | Block | Area | DRC, LVS | Own rows | LU.b margin | Metal1 margin | Metal2 to 5 margin |
 |---|---|---|---|---|---|---|
-| bootswitch | 1578 µm² | clean, match | Ron 80.9 to 128.5 Ω at 0.35 and 0.85 V (≤ 150 Ω), gate drive 0.887 to 0.916 VDD (≥ 0.88) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
+| bootswitch | 1578 µm² | clean, match | Ron 80.9 to 128.5 Ω at 0.35 and 0.85 V (≤ 150 Ω), gate drive 0.887 to 0.916 VDD (≥ 0.88), 1.112 to 1.365 V on XMPR, XMTG and XMIN as the plate reset (≤ 1.37 V) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
 | holdcap | 18875 µm² | clean, match | P to N capacitance ratio 1.0003 to 1.0004 | no N+ area | no wide line | 1.40 µm |
 
 Neither cell uses TopMetal2. The layouts are shown below.
@@ -334,7 +338,7 @@ Neither cell uses TopMetal2. The layouts are shown below.
 
 ## 9. Curves
 
-The curves below are made by doc/plots.py from the run folders of run H. The held error over the input
+The curves below are made by doc/plots.py from the run folders of run I. The held error over the input
 staircase at each corner (function bench):
 
 ![Held error](function.png)
@@ -363,21 +367,19 @@ The on-resistance of the bootstrapped switch against its input at each corner (t
 
 ## 10. Open items
 
-The rows below are not met in run H. Each stands in the project's list of open items with its reason and the
-attempts made.
+The rows and items below are not met in run I or in the records outside CI. Each stands in the project's list
+of open items with its reason and the attempts made.
 
-| Row | Figure in run H | Limit | Best figure of the recorded attempts |
+| Item | Figure | Limit | Note |
 |---|---|---|---|
-| Largest device voltage | 1.469 V at fast_1p32V_85C (Vgd of a NOR input device of the clock generator, kicked beyond the rails in test mode) | ≤ 1.37 V | 1.3675 V, in a version that was not adopted |
-| p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C | 1 to 2 ns | 1.02 to 2.18 ns |
-| Plate reset p0 | 3.56 ns at slow_1p08V_m40C, 3.38 ns at slow_1p08V_85C | 2 to 3 ns | 2.04 to 3.22 ns |
-| Short track window | 2.24 to 124.9 ns | 0.5 to 2 ns | 0.967 to 1.826 ns, in a design that was not adopted |
+| Rise of p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
+| Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
+| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV | ≥ 0 mV | Corner crossings (doc/crossings.md), outside CI |
+| Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Corner crossings |
+| Fitted parameter files of the model | short_window_s 6.48 ns at typical | the circuit's 1.33 ns | Fitted before the short-track timer (section 6) |
 
-Because of the short window, the bootstrap threshold of 3.0 mV is set on a window that cannot tell a
-half-value boost capacitor from a healthy one, and the planted weak boost capacitor is not yet caught. The
-best window design, an RC timer started by the edge that ends p0, separated a part with both boost
-capacitors halved at both slow corners with a 15 mV threshold (healthy at most 13.37 mV at every corner, weak
-at least 16.39 mV), but its sfdr runs at both slow corners stopped with "timestep too small" at VINP. The best
-stress figure came from RC filters on the test inputs and a later P1B, whose startup run at fast_1p32V_85C
-stopped at the end of the supply ramp. The design notes (doc/design_notes.md, notes 25 and 26) record both. The corner crossings (doc/crossings.md) meet every row of the shortest benches except p0
-(3.03 ns at one crossing) and the short window.
+The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
+the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns
+with wcs passives, so a healthy part there reads about 36 mV against the 28.45 mV threshold. A larger NMOS share
+in the timer would make the window follow the switches, but at the locked corners it moved the two slow corners
+apart (design note 27), and it has not been tried against the crossings.
