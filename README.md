@@ -31,9 +31,8 @@ real-number model and the drawn blocks.
 
 ## 1. Results
 
-The table below gives each row of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml with
-its figure over the corners (least to greatest) and its limit. Every figure comes from run I, `signoff run
---release` of each configuration on commit fd37f2e. In the rows of agahold the bootstrapped switches and the
+Every figure in this section comes from run I, `signoff run --release` of each configuration on commit
+fd37f2e. In the rows of agahold the bootstrapped switches and the
 hold capacitors are simulated from their extracted layouts and every other block from the schematic with its
 estimated wire loads (schematic, drawn blocks extracted). The clock phase rows simulate the schematic clock
 generator alone, the model rows come from the real-number model against the transistors, and the rows of
@@ -41,8 +40,9 @@ bootswitch and holdcap simulate each drawn block alone from its extraction. The 
 slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and fast_1p32V_85C (bcs passives), and the mismatch rows
 use fixed-seed samples at the corner named.
 
-The main rows of agahold are given in the table below, with the bootstrap errors behind its check margins in
-section 4 of the datasheet.
+The rows of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml are given in the table
+below with their figure at each corner and their limit. The bootstrap errors behind the check margins are
+given in section 5 of the datasheet.
 
 | Row | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -157,4 +157,33 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-TIME_TEXT
+`time bash .ci/run` on a clean clone of commit fd37f2e with an empty HOME exited 0 in 17.0 minutes with 105.5
+CPU-minutes (user 104.8, system 0.7) on 8 cores. It ended SIGNOFF OPEN for agahold, with its three faults
+caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases passed. The commits after it
+change only documents. Earlier clean-clone runs of this machine varied by about a fifth in CPU time, so the run
+stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 55 to 70
+minutes.
+
+The time of each bench in that run is given below, summed over its runs, from the start of each deck or command
+to the end of its log, one thread a run.
+
+| Bench | Runs | CPU-minutes | Per run (s) |
+|---|---|---|---|
+| sfdr | 12 | 23.3 | 117 |
+| droop | 9 | 16.6 | 111 |
+| bootcheck | 4 | 15.4 | 231 |
+| stress | 4 | 9.9 | 148 |
+| offset | 30 | 5.9 | 12 |
+| startup | 4 | 5.0 | 76 |
+| model | 4 | 4.8 | 72 |
+| pm | 4 | 4.5 | 68 |
+| function | 4 | 3.5 | 53 |
+| power | 1 | 0.9 | 55 |
+| settling | 2 | 0.8 | 25 |
+| sequencer_flow | 1 | 0.8 | 51 |
+| clockgen_phases | 4 | 0.8 | 12 |
+| noise | 1 | 0.4 | 23 |
+| sequencer | 1 | under 0.1 | 2 |
+| sequencer_reset | 1 | under 0.1 | under 1 |
+| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
+| bootswitch and holdcap configurations, with the layout fault | | about 2 | |
