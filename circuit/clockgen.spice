@@ -59,7 +59,8 @@ XPSI  VDD VSS P0SIB  P0SI   gate_inv wp=2u                   $ as XI1
 * through the non-overlap core. The timer node discharges through rppd and an
 * NMOS at full gate drive in series. An rppd alone follows the passives while
 * the input-path time constant follows the transistors, and the window then
-* held too few time constants at slow and hot.
+* held too few time constants at slow and hot. The NMOS share is set so that a
+* healthy part reads alike at the two slow corners.
 * Trip offset (Pelgrom, 3.9 and 2.2 mV um): 2/0.4 um NMOS and PMOS give 4.4 and
 * 2.5 mV, about 3 mV at the trip, or 4 ps of window at 0.8 mV/ps.
 XTD   VDD VSS ARMB   TDRV   gate_inv wn=1u wp=4u             $ sharp start of the timer
