@@ -9,8 +9,10 @@
 XDUT VDD 0 XP XN P0S P0SB bootswitch
 
 * ---- Supplies -------------------------------------------------------------------
-* Both supplies ramp from 0 V, where the operating point has one solution. At
-* full supply the clock generator's latch left it unsolved at slow_1p08V_m40C.
+* The supplies and every bench source ramp from 0 V in 20 ns, so the operating
+* point at zero has one solution. At full supply the clock generator's latch
+* left it unsolved at slow_1p08V_m40C, and sources at full value over a supply
+* at 0 V left it to the transient fallback there.
 VSUP  VDD  0 pwl(0 0 20n {vdd})
 VBEN  VDDB 0 pwl(0 0 20n {vdd})
 
@@ -20,7 +22,7 @@ VBEN  VDDB 0 pwl(0 0 20n {vdd})
 * them.
 XCLK  VDD 0 CLK FREEZE SHORT P1 P1B P1E P1EB P2 P2B P0 P0B P0S P0SB clockgen
 VCLK  CLKSRC   0 pulse(0 {vdd} 100n 0.2n 0.2n 249.8n 500n)
-VSHS  SHORTSRC 0 {vdd}
+VSHS  SHORTSRC 0 pwl(0 0 20n {vdd})
 VDIG  DIGLOW   0 0
 XBCK  CLK    CLKSRC   VDDB 0 sg13g2_buf_4
 XBSH  SHORT  SHORTSRC VDDB 0 sg13g2_buf_1
@@ -32,9 +34,9 @@ XBFR  FREEZE DIGLOW   VDDB 0 sg13g2_buf_1
 * levels change at 400 ns, while the gate is open.
 XCXP  XP   0 cap_cmim w=36.5u l=36.5u
 XCXN  XN   0 cap_cmim w=36.5u l=36.5u
-VLVP  LVP  0 pwl(0 0.85  400n 0.85  401n 0.35)
-VLVN  LVN  0 pwl(0 0.35  400n 0.35  401n 0.85)
-VSET  SET  0 pwl(0 {vdd}  80n {vdd}  81n 0  420n 0  421n {vdd}  560n {vdd}  561n 0)
+VLVP  LVP  0 pwl(0 0  20n 0.85  400n 0.85  401n 0.35)
+VLVN  LVN  0 pwl(0 0  20n 0.35  400n 0.35  401n 0.85)
+VSET  SET  0 pwl(0 0  20n {vdd}  80n {vdd}  81n 0  420n 0  421n {vdd}  560n {vdd}  561n 0)
 VSETB SETB 0 pwl(0 0  80n 0  81n {vdd}  420n {vdd}  421n 0  560n 0  561n {vdd})
 XSPN  LVP  SET  XP  0   sg13_lv_nmos w=4u l=0.13u
 XSPP  LVP  SETB XP  VDD sg13_lv_pmos w=8u l=0.13u
