@@ -28,9 +28,9 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "sequencer.sv"
 # bench event falls, and in the test-mode run a rejected step reverses time in
 # the Icarus co-simulation.
 RUNS = (
-    ("sine_leak_in",   "stress_sine.spice",     3.5e-6,  ""),
-    ("steps_leak_out", "stress_steps.spice",    4.5e-6,  ""),
-    ("test_mode",      "stress_testmode.spice", 24.5e-6, ""),
+    ("sine_leak_in",   "stress_sine.spice",     3.5e-6),
+    ("steps_leak_out", "stress_steps.spice",    4.5e-6),
+    ("test_mode",      "stress_testmode.spice", 24.5e-6),
 )
 STEP = "2n"
 MAXIMUM_STEP = "10n"
@@ -217,11 +217,9 @@ def link_images(lines, folder):
     return [re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)', link, line) for line in lines]
 
 
-def deck(title, header, netlist, body, pairs, bus, stop, options):
+def deck(title, header, netlist, body, pairs, bus, stop):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"} | {bus} - {"0"})
     lines = [f"* stress: {title}", f'.include "{header}"', f'.include "{netlist}"', *body]
-    if options:
-        lines.append(f".option {options}")
     lines += [".control", "set num_threads=1"]
     lines += ["save " + " ".join(voltage(node) for node in nodes[start:start + SAVE_CHUNK])
               for start in range(0, len(nodes), SAVE_CHUNK)]
@@ -293,7 +291,7 @@ def main():
     cells, _, cell_globals = parse(with_includes(netlist), netlist)
 
     worst, summary, start = {}, [], (-1.0, "", "", "")
-    for run, stimulus, stop, options in RUNS:
+    for run, stimulus, stop in RUNS:
         body = link_images(inline(LIB / stimulus, set(cells)), folder)
         bench, top, bench_globals = parse(body, LIB / stimulus)
         found, ports = devices(cells, bench, top, GROUND | cell_globals | bench_globals)
@@ -303,7 +301,7 @@ def main():
                         if terminals[a] != terminals[b]})
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop, options)
+        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop)
         printed, log = simulate(folder, run, text)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
