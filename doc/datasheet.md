@@ -154,7 +154,7 @@ large-resistance and large-capacitance passives with the slow transistors, so an
 gate delay about three times from the fast corner to the slow one. Both rows are recorded as out of reach after
 three attempts each (doc/attempts).
 
-In a short-track sample the plate reset is the boosted one (p0s, 12.6 to 19.4 ns), and the edge that ends it
+In a short-track sample the plate reset is the boosted one (p0s, 12.5 to 19.3 ns in run I), and the edge that ends it
 starts an RC timer of 5.8 kΩ of rppd and a 5/0.5 µm NMOS at full drive into 111 fF of cap_cmim. The timer's trip
 drops p1e, so the window runs from the end of p0s to the fall of p1e. The NMOS carries a fifteenth of the timer
 resistance, so that the window follows the switches' time constant across the two slow corners.
@@ -372,14 +372,14 @@ of open items with its reason and the attempts made.
 
 | Item | Figure | Limit | Note |
 |---|---|---|---|
-| Rise of p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
-| Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
-| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV | ≥ 0 mV | Corner crossings (doc/crossings.md), outside CI |
-| Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Corner crossings |
-| Fitted parameter files of the model | short_window_s 6.48 ns at typical | the circuit's 1.33 ns | Fitted before the short-track timer (section 6) |
+| Rise of p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C (run I) | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
+| Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C (run I) | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
+| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV | ≥ 0 mV | Crossings run on commit 93fa640 (doc/crossings.md), outside CI |
+| Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 93fa640 |
+| Fitted parameter files of the model | short_window_s 6.48 ns at typical (fit on commit 8e1fdeb) | the circuit's 1.33 ns (run I) | Fitted before the short-track timer (section 6) |
 
 The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
 the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns
-with wcs passives, so a healthy part there reads about 36 mV against the 28.45 mV threshold. A larger NMOS share
+with wcs passives in that run, so a healthy part there reads about 36 mV against the 28.45 mV threshold. A larger NMOS share
 in the timer would make the window follow the switches, but at the locked corners it moved the two slow corners
 apart (design note 27), and it has not been tried against the crossings.

@@ -389,7 +389,7 @@ typ_1p20V_25C, slow_1p08V_m40C and slow_1p08V_85C (extracted switch).
 ## 27. Short-track timer with a boosted reset in short tracks only
 
 In a short-track sample the transmission-gate plate reset stays off, and a third instance of the drawn
-bootswitch (XBSR, between XP and XN) shorts the plates for the stretched pulse p0s, which lasts 12.6 to 19.4 ns
+bootswitch (XBSR, between XP and XN) shorts the plates for the stretched pulse p0s, which lasts 12.5 to 19.3 ns in run I
 so the boosted gates have settled. The transmission gate stays off there because its resistance and charge
 injection vary with the corner, and the window should start from the boosted reset alone. The reset keeps the
 cell's protection ratio (XMPR 4 µm, XMOFF 0.3 µm). In every other track p0s is low and XBSR is off, so ordinary
@@ -497,3 +497,34 @@ and eight of the weak part 28.88 to 30.50 mV at slow_1p08V_85C, so the mismatch 
 threshold. In the whole run on commit fd37f2e (run I) the healthy part read 19.75, 26.40, 27.02 and 21.05 mV at
 typ_1p20V_25C, slow_1p08V_m40C, slow_1p08V_85C and fast_1p32V_85C, and the planted weak part 31.18 and 30.03 mV
 at the slow corners.
+
+## 29. Bench stops and the crossings after the short-track timer
+
+No circuit was taken back in this work for a simulator stop. Each stop below was isolated on the run's own deck
+and cured in the bench, or recorded where it lies outside CI.
+
+| Run | Instant and place | Events at that instant | Same deck, event moved | reltol 1e-4 | method trap | Cure |
+|---|---|---|---|---|---|---|
+| sfdr, mismatch sample 1, typ_1p20V_25C (run on commit e7da5da) | 73 ns, node xclk.net1 inside the bench's clock buffer | Supply ramp at half height, the clock source already at full swing above the buffer's own supply | Clock source following the bench supply: ran through | ran through | ran through | The clock source follows the bench supply (benches/lib/fixture.spice); the default chgtol also ran through |
+| stress, sine run, slow_1p08V_m40C (same run) | 103 ns, VINP | Supply ramp at half height, no other bench event | no event to move | ran through | ran through | Default chgtol in every stress run |
+| bootcheck, slow_1p08V_m40C (circuit of commit c123386, bus pad still with its diodes) | 15.5 µs, dpantenna of the test-bus pad | An ordinary CLK rise of the OUTN part, no other bench event | no event to move | ran through (11.27 / 8.88 mV) | ran through (11.65 / 8.92 mV) | Bench pads without dpantenna diodes |
+| bootcheck, N side alone halved, slow_1p08V_85C (circuit of f61557f, outside CI) | 23.5 µs, VINP | The CLK rise that starts OUTN's short track, no bench event | no event to move | 28.63 mV | 29.22 mV | none, recorded in the design review |
+
+The N-side case is a copy whose N switch is a schematic cell with its capacitor halved, beside the extracted P
+switch and reset, and it stopped at the same instant at slow_1p08V_m40C with the first form of the check.
+
+The bench of the reset alone (bootswitch_reset) ramped its supplies from 0 V, but its plate levels, plate-set
+gates and SHORT source stood at full value from time zero, over a supply at 0 V. At slow_1p08V_m40C its
+operating point then converged only by the transient fallback. Every bench source in that deck now ramps with
+the supplies over the first 20 ns, and the operating point converges directly at every corner (1.112 to 1.365
+V, as before).
+
+The corner crossings on commit 93fa640 (doc/crossings.md) met every row of the shortest benches except two. The
+healthy bootstrap check missed at both slow crossings with bcs passives, with margins of −7.53 and −8.33 mV
+(errors of about 36 mV against 28.45 mV). There the timer's rppd and cap_cmim are at their low corner (window
+1.43 and 1.50 ns against 1.75 and 1.83 ns with wcs passives) while the switches are slow, so the window holds
+fewer time constants. The timer's NMOS, a fifteenth of its resistance, follows the transistors too little to
+make up for it. A larger NMOS share is the cure that the architecture names, but at the locked corners a 2
+kΩ share gave 18.08 mV at slow_1p08V_m40C against 12.76 mV at slow_1p08V_85C (note 27), so one threshold could
+not serve both. It was not tried against the crossings, and the item stays open. p0 was 3.03 ns at
+fast_wcsrc_1p08V_85C, as at the locked corners.
