@@ -134,8 +134,9 @@ are listed below.
 Run I is `signoff run --release` of each configuration in signoff/ on commit fd37f2e. It ended SIGNOFF PASS
 for bootswitch and holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of its 30 rows
 passed, and nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each
-(doc/attempts). Its lock and faults checks passed. CI runs `signoff run` without `--release`, which ends the
-same way.
+(doc/attempts). Its lock and faults checks passed. After the reset bench's start was changed (commit 94912dc),
+`signoff run --release signoff/bootswitch.toml` on commit 1992ca1 again ended SIGNOFF PASS with the same
+figures. CI runs `signoff run` without `--release`, which ends the same way.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
@@ -157,33 +158,33 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit fd37f2e with an empty HOME exited 0 in 17.0 minutes with 105.5
-CPU-minutes (user 104.8, system 0.7) on 8 cores. It ended SIGNOFF OPEN for agahold, with its three faults
-caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases passed. The commits after it
-change only documents. Earlier clean-clone runs of this machine varied by about a fifth in CPU time, so the run
-stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 55 to 70
-minutes.
+`time bash .ci/run` on a clean clone of commit 1992ca1 (`git clone . /tmp/clean`, HOME a new empty folder)
+exited 0 in 17.7 minutes with 109.4 CPU-minutes (user 108.6, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
+agahold, with its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
+passed. The commit after it changes only documents. Earlier clean-clone runs on this machine varied by about
+a fifth in CPU time, so the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
+cores needs about 55 to 70 minutes.
 
 The time of each bench in that run is given below, summed over its runs, from the start of each deck or command
 to the end of its log, one thread a run.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 23.3 | 117 |
-| droop | 9 | 16.6 | 111 |
-| bootcheck | 4 | 15.4 | 231 |
-| stress | 4 | 9.9 | 148 |
-| offset | 30 | 5.9 | 12 |
+| sfdr | 12 | 23.8 | 119 |
+| bootcheck | 4 | 16.6 | 250 |
+| droop | 9 | 16.2 | 108 |
+| stress | 4 | 10.8 | 163 |
+| offset | 30 | 6.5 | 13 |
 | startup | 4 | 5.0 | 76 |
-| model | 4 | 4.8 | 72 |
-| pm | 4 | 4.5 | 68 |
-| function | 4 | 3.5 | 53 |
-| power | 1 | 0.9 | 55 |
+| model | 4 | 4.7 | 71 |
+| pm | 4 | 4.2 | 63 |
+| function | 4 | 3.3 | 49 |
+| power | 1 | 1.0 | 59 |
+| sequencer_flow | 1 | 0.9 | 52 |
+| clockgen_phases | 4 | 0.8 | 13 |
 | settling | 2 | 0.8 | 25 |
-| sequencer_flow | 1 | 0.8 | 51 |
-| clockgen_phases | 4 | 0.8 | 12 |
 | noise | 1 | 0.4 | 23 |
-| sequencer | 1 | under 0.1 | 2 |
+| sequencer | 1 | under 0.1 | 3 |
 | sequencer_reset | 1 | under 0.1 | under 1 |
 | faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
 | bootswitch and holdcap configurations, with the layout fault | | about 2 | |
