@@ -47,8 +47,8 @@ NOISE_SEED = 1
 
 # ---- Document ----------------------------------------------------------------
 
-MODEL_AGREEMENT = ("0.24 to 0.50 mV rms over the four corners, 16 samples each, in `signoff run "
-                   "signoff/agahold.toml` on commit 8e1fdeb (run H of the datasheet)")
+MODEL_AGREEMENT = ("0.20 to 0.42 mV rms over the four corners, 16 samples each, in the model bench runs of "
+                   "`make params` on the circuit of commit 7395132")
 
 
 class RecordError(Exception):
