@@ -528,3 +528,38 @@ make up for it. A larger NMOS share is the cure that the architecture names, but
 kΩ share gave 18.08 mV at slow_1p08V_m40C against 12.76 mV at slow_1p08V_85C (note 27), so one threshold could
 not serve both. It was not tried against the crossings, and the item stays open. p0 was 3.03 ns at
 fast_wcsrc_1p08V_85C, as at the locked corners.
+
+## 30. The short-track timer against the crossings with bcs passives
+
+The healthy bootstrap check misses at slow_bcsrc_1p08V_m40C and slow_bcsrc_1p08V_85C (35.96 mV, margin −7.51 mV,
+in a `signoff sim` of the crossings configuration on commit 7395132, as in doc/crossings.md). The weak boost
+capacitor raises the error only as much as about 46 ps less window would, 2 % of it, so the window has to
+follow the input path's time constant to about 1 % over the passives, temperature and mismatch. Three timers
+were tried on commit 7395132, each recorded in doc/attempts/crossings_bootcheck_1.md to _3.md, and none was
+kept, so the circuit is that of run I.
+
+- A larger NMOS share at full gate drive (attempt 1) halves the step from wcs to bcs passives but makes the
+  window grow with temperature much faster than the input path.
+- An NMOS-only timer (attempt 2) follows the passives at every gate drive. Only at 0.7 × VDD does its
+  temperature slope match the input path, and there it follows the threshold voltage and the supply so much
+  that the fast corner would read above the slow ones.
+- A current copied from IBIAS into cap_cmim through a cascoded copy of the OTA's folding sink (attempt 3)
+  follows the passives and the temperature: on the extracted switch the healthy part read 30.39 and 29.39 mV at
+  the slow corners and 28.08 and 26.91 mV at the slow bcs crossings, the weak part 35.25 and 32.33 mV. But the
+  copy's mismatch, through the OTA's 10 µm² reference diode in weak inversion, spread eight healthy mismatch
+  samples at slow_1p08V_m40C over 27.67 to 33.71 mV, and three lay above any threshold that the weak part
+  fails.
+
+Attempts 1 and 2 were run in an exploration deck outside signoff: the bootcheck deck that signoff wrote,
+stopped after the first short-track sample, whose plate residual (full less mid-scale) reads 0.85 to 0.88
+times the bench's figure. Attempt 3 was run through `signoff sim` as well. The item stays in signoff/pending
+with these records. A window timed by a replica of the input path (a bootstrapped switch into a hold-size
+cap_cmim at the input's common mode) is the remaining cure; it is not built.
+
+The real-number model was fitted again on this circuit (`make params`, `make weak_boost`): short_window_s is
+now 1.12 to 1.89 ns over the corners (6.48 ns at typical before), and the model bench read 0.20 to 0.42 mV
+rms against the transistors. The sequencer bench now keeps the fitted window instead of its 2 ns override;
+the healthy and weak-boost errors of the typical fit are 0.783 and 1.149 mV there, and the threshold moved
+from 0.9 to 0.97 mV, midway. The fit of the plate reset's time constant (reset_tau_s) has a residual of 12.1
+mV at typical against 1.8 mV before; its cause was not looked into, and the model bench holds only the held
+samples to its row.
