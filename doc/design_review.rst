@@ -314,7 +314,7 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
        (design note 27).
      - The timer's resistance has an NMOS at full drive in series (a fifteenth of it), set so that the healthy
        errors at the two slow corners match, and bootcheck runs at the slow crossings with bcs passives.
-     - Healthy 26.32 and 26.99 mV at the slow corners. Crossings: crossings run on commit 93fa640 (doc/crossings.md): the healthy part misses the threshold at both slow crossings with bcs passives (margins −7.53 and −8.33 mV, windows 1.43 and 1.50 ns). Three further timers (doc/attempts/crossings_bootcheck_1.md to _3.md, design note 30): a larger NMOS share and an NMOS-only timer split the temperatures or the process corners; a current copied from IBIAS followed the passives (healthy 28.08 and 26.91 mV at the bcs crossings, weak 35.25 and 32.33 mV at the slow corners) but eight healthy mismatch samples spread over 27.67 to 33.71 mV. Open, in signoff/pending.
+     - Healthy 26.32 and 26.99 mV at the slow corners. Crossings: crossings run on commit 02246bf (doc/crossings.md): the healthy part misses the threshold at both slow crossings with bcs passives (margins −7.51 and −8.41 mV, windows 1.43 and 1.50 ns). Three further timers (doc/attempts/crossings_bootcheck_1.md to _3.md, design note 30): a larger NMOS share and an NMOS-only timer split the temperatures or the process corners; a current copied from IBIAS followed the passives (healthy 28.08 and 26.91 mV at the bcs crossings, weak 35.25 and 32.33 mV at the slow corners) but eight healthy mismatch samples spread over 27.67 to 33.71 mV. Open, in signoff/pending.
    * - 28
      - The screen depends on the tester's source impedance.
      - Analysis: the 50 Ω source is about a sixth of the path.

@@ -144,7 +144,7 @@ The items still open are listed in the table below. Each stands in signoff/pendi
 |---|---|---|
 | nonoverlap | 2.254 ns at slow_1p08V_m40C, 2.093 ns at slow_1p08V_85C | 1 to 2 ns, out of reach |
 | p0_length | 3.522 ns at slow_1p08V_m40C, 3.392 ns at slow_1p08V_85C | 2 to 3 ns, out of reach |
-| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV (doc/crossings.md, commit 93fa640) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
+| Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV (doc/crossings.md, commit 02246bf) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
 
 The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed

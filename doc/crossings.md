@@ -26,11 +26,11 @@ The run that gave every figure below is described in the table below.
 | Item | Value |
 |---|---|
 | Command | `signoff run -j 4 signoff/crossings/agahold_crossings.toml` |
-| Commit at the start of the run | 93fa640 |
+| Commit at the start of the run | 02246bf |
 | Verdict | FAIL |
-| CPU time, whole run (user + system) | 1915 s |
+| CPU time, whole run (user + system) | 2012 s |
 
-The input files had the states below, against commit 93fa640.
+The input files had the states below, against commit 02246bf.
 
 | File | State |
 |---|---|
@@ -53,9 +53,9 @@ The input files had the states below, against commit 93fa640.
 | `benches/lib/testmode.spice` | as committed |
 | `benches/pm.sp` | as committed |
 | `benches/sfdr.sp` | as committed |
-| `build/gds/bootswitch.gds` | not committed (sha256 0742023ce57b) |
-| `build/gds/holdcap.gds` | not committed (sha256 dddeccabda98) |
-| `build/sequencer.vvp` | not committed (sha256 19e669c1062c) |
+| `build/gds/bootswitch.gds` | not committed (sha256 a6f669c38e6c) |
+| `build/gds/holdcap.gds` | not committed (sha256 25040f1c9464) |
+| `build/sequencer.vvp` | not committed (sha256 9373a7c4fb68) |
 | `circuit/agahold.spice` | as committed |
 | `circuit/bootswitch.spice` | as committed |
 | `circuit/clockgen.spice` | as committed |
@@ -89,9 +89,9 @@ Each row's figure at each crossing is given in the table below. A figure outside
 
 | Row | Figure | Limit | slow_1p32V_m40C | fast_1p08V_85C | slow_bcsrc_1p08V_m40C | slow_bcsrc_1p08V_85C | fast_wcsrc_1p32V_85C | fast_wcsrc_1p08V_85C | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function | `function.max_error_mv` | ≤ 5 mV | 1.584 | 3.459 | 2.062 | 3.287 | 2.295 | 3.254 | pass |
-| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | 98.33 | 71.2 | 91.79 | 79.8 | 91.86 | 68.76 | pass |
-| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | 98.33 | 71.2 (missed) | 91.79 | 79.8 | 91.86 | 68.76 (missed) | not judged |
+| function | `function.max_error_mv` | ≤ 5 mV | 1.584 | 3.459 | 2.062 | 3.287 | 2.296 | 3.254 | pass |
+| sfdr | `sfdr.sfdr_db` | ≥ 66 dB | 98.38 | 71.2 | 91.77 | 79.8 | 91.86 | 68.76 | pass |
+| sfdr_stretch | `sfdr.sfdr_db` | ≥ 74 dB | 98.38 | 71.2 (missed) | 91.77 | 79.8 | 91.86 | 68.76 (missed) | not judged |
 | pm_load | `pm.load_deg` | ≥ 60 deg | 95.35 | 89.91 | 73.54 | 96.57 | 89.17 | 90.52 | pass |
 | pm_pad | `pm.pad_deg` | ≥ 45 deg | 108.5 | 103.2 | 86.69 | 109.7 | 102.7 | 104 | pass |
 | pm_cm | `pm.cm_deg` | ≥ 45 deg | 79.76 | 80.29 | 80 | 75.85 | 82.93 | 82.15 | pass |
@@ -101,7 +101,7 @@ Each row's figure at each crossing is given in the table below. A figure outside
 | p1_after_p2 | `clockgen_phases.p1_after_p2_ns` | ≥ 0 ns | 2.05 | 1.69 | 2.816 | 2.722 | 1.597 | 2.007 | pass |
 | p0_length | `clockgen_phases.p0_ns` | 2 to 3 ns | 2.988 | 2.126 | 2.535 | 2.394 | 2.909 | 3.03 (missed) | fail |
 | short_window | `clockgen_phases.short_window_ns` | 0.5 to 2 ns | 1.376 | 1.23 | 1.425 | 1.497 | 1.419 | 1.579 | pass |
-| bootcheck | `bootcheck.margin_mv` | ≥ 0 mV | not run | not run | -7.525 (missed) | -8.328 (missed) | not run | not run | fail |
+| bootcheck | `bootcheck.margin_mv` | ≥ 0 mV | not run | not run | -7.51 (missed) | -8.41 (missed) | not run | not run | fail |
 | ron | `bootswitch_ron.ron_ohm` | ≤ 150 ohm | 69.91 | 111 | 128 | 135 | 78.98 | 106.9 | pass |
 | gate_drive | `bootswitch_drive.drive_ratio` | ≥ 0.88 | 0.9219 | 0.8911 | 0.8989 | 0.8989 | 0.903 | 0.9089 | pass |
 | ratio | `holdcap_ratio.ratio` | 0.999 to 1.001 | 1 | 1 | 1 | 1 | 1 | 1 | pass |
@@ -115,8 +115,8 @@ The rows below missed their limit or gave no figure at a crossing.
 | sfdr_stretch | fast_1p08V_85C | 71.2 | limit ≥ 74 dB |
 | sfdr_stretch | fast_wcsrc_1p08V_85C | 68.76 | limit ≥ 74 dB |
 | p0_length | fast_wcsrc_1p08V_85C | 3.03 | limit 2 to 3 ns |
-| bootcheck | slow_bcsrc_1p08V_m40C | -7.525 | limit ≥ 0 mV |
-| bootcheck | slow_bcsrc_1p08V_85C | -8.328 | limit ≥ 0 mV |
+| bootcheck | slow_bcsrc_1p08V_m40C | -7.51 | limit ≥ 0 mV |
+| bootcheck | slow_bcsrc_1p08V_85C | -8.41 | limit ≥ 0 mV |
 
 The run's checks that did not pass: spec.
 
@@ -126,11 +126,11 @@ The wall time of each simulation is given in the table below (from its deck to t
 
 | Bench | slow_1p32V_m40C (s) | fast_1p08V_85C (s) | slow_bcsrc_1p08V_m40C (s) | slow_bcsrc_1p08V_85C (s) | fast_wcsrc_1p32V_85C (s) | fast_wcsrc_1p08V_85C (s) |
 |---|---|---|---|---|---|---|
-| function | 81 | 80 | 64 | 68 | 75 | 69 |
-| pm | 132 | 99 | 122 | 94 | 111 | 101 |
-| sfdr | 222 | 154 | 166 | 158 | 188 | 168 |
-| clockgen_phases | 23 | 22 | 17 | 19 | 23 | 20 |
-| bootcheck |  |  | 294 | 282 |  |  |
-| bootswitch_ron | 0 | 0 | 0 | 1 | 1 | 0 |
-| bootswitch_drive | 1 | 0 | 1 | 1 | 1 | 1 |
+| function | 61 | 49 | 53 | 48 | 53 | 49 |
+| pm | 93 | 60 | 76 | 55 | 66 | 62 |
+| sfdr | 142 | 112 | 115 | 109 | 133 | 114 |
+| clockgen_phases | 12 | 12 | 13 | 13 | 12 | 12 |
+| bootcheck |  |  | 252 | 230 |  |  |
+| bootswitch_ron | 0 | 0 | 0 | 0 | 0 | 0 |
+| bootswitch_drive | 0 | 0 | 0 | 0 | 0 | 0 |
 | holdcap_ratio | 0 | 0 | 0 | 0 | 0 | 0 |

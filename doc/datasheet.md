@@ -373,8 +373,8 @@ of open items with its reason and the attempts made.
 |---|---|---|---|
 | Rise of p2 after the fall of p1 | 2.25 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C (run I) | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
 | Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C (run I) | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
-| Bootstrap check at the slow crossings with bcs passives | margin −7.53 and −8.33 mV | ≥ 0 mV | Crossings run on commit 93fa640 (doc/crossings.md), outside CI; out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
-| Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 93fa640 |
+| Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV | ≥ 0 mV | Crossings run on commit 02246bf (doc/crossings.md), outside CI; out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
+| Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 02246bf |
 
 The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
 the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns
