@@ -31,8 +31,9 @@ real-number model and the drawn blocks.
 
 ## 1. Results
 
-Every figure in this section comes from run I, `signoff run --release` of each configuration on commit
-fd37f2e. In the rows of agahold the bootstrapped switches and the
+Every figure in this section comes from run J, `signoff run --release` of signoff/agahold.toml on commit
+aae9450 and of signoff/bootswitch.toml and signoff/holdcap.toml on commit 02246bf, whose circuits are those of
+run I (commit fd37f2e); every figure of run I came out the same. In the rows of agahold the bootstrapped switches and the
 hold capacitors are simulated from their extracted layouts and every other block from the schematic with its
 estimated wire loads (schematic, drawn blocks extracted). The clock phase rows simulate the schematic clock
 generator alone, the model rows come from the real-number model against the transistors, and the rows of
@@ -131,12 +132,12 @@ are listed below.
 
 ## 4. Sign-off
 
-Run I is `signoff run --release` of each configuration in signoff/ on commit fd37f2e. It ended SIGNOFF PASS
-for bootswitch and holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of its 30 rows
-passed, and nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each
-(doc/attempts). Its lock and faults checks passed. After the reset bench's start was changed (commit 94912dc),
-`signoff run --release signoff/bootswitch.toml` on commit 1992ca1 again ended SIGNOFF PASS with the same
-figures. CI runs `signoff run` without `--release`, which ends the same way.
+Run J is `signoff run --release` of each configuration in signoff/: agahold on commit aae9450 (16.3 minutes,
+104 CPU-minutes on 8 cores), bootswitch and holdcap on commit 02246bf. It ended SIGNOFF PASS for bootswitch and
+holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of its 30 rows passed, and
+nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each (doc/attempts).
+Its lock and faults checks passed, with all three faults caught. The commits after aae9450 change only
+documents. CI runs `signoff run` without `--release`, which ends the same way.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
