@@ -158,8 +158,8 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit 1992ca1 (`git clone . /tmp/clean`, HOME a new empty folder)
-exited 0 in 17.7 minutes with 109.4 CPU-minutes (user 108.6, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
+`time bash .ci/run` on a clean clone of commit f25b0d4 (`git clone . /tmp/clean`, HOME a new empty folder)
+exited 0 in 17.9 minutes with 108.5 CPU-minutes (user 107.7, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
 agahold, with its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
 passed. The commit after it changes only documents. Earlier clean-clone runs on this machine varied by about
 a fifth in CPU time, so the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
@@ -170,21 +170,21 @@ to the end of its log, one thread a run.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 23.8 | 119 |
-| bootcheck | 4 | 16.6 | 250 |
-| droop | 9 | 16.2 | 108 |
-| stress | 4 | 10.8 | 163 |
-| offset | 30 | 6.5 | 13 |
-| startup | 4 | 5.0 | 76 |
-| model | 4 | 4.7 | 71 |
-| pm | 4 | 4.2 | 63 |
-| function | 4 | 3.3 | 49 |
-| power | 1 | 1.0 | 59 |
-| sequencer_flow | 1 | 0.9 | 52 |
-| clockgen_phases | 4 | 0.8 | 13 |
-| settling | 2 | 0.8 | 25 |
-| noise | 1 | 0.4 | 23 |
-| sequencer | 1 | under 0.1 | 3 |
+| sfdr | 12 | 22.2 | 111 |
+| droop | 9 | 18.2 | 121 |
+| bootcheck | 4 | 15.7 | 235 |
+| stress | 4 | 10.2 | 154 |
+| offset | 30 | 5.9 | 12 |
+| pm | 4 | 5.1 | 76 |
+| startup | 4 | 4.9 | 74 |
+| model | 4 | 4.6 | 69 |
+| function | 4 | 3.1 | 47 |
+| power | 1 | 0.9 | 53 |
+| sequencer_flow | 1 | 0.8 | 49 |
+| settling | 2 | 0.8 | 24 |
+| clockgen_phases | 4 | 0.8 | 11 |
+| noise | 1 | 0.4 | 22 |
+| sequencer | 1 | under 0.1 | 2 |
 | sequencer_reset | 1 | under 0.1 | under 1 |
-| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
+| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 11 | |
 | bootswitch and holdcap configurations, with the layout fault | | about 2 | |

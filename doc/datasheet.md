@@ -90,7 +90,8 @@ SELN of the sampler and changes them only while CLK is low.
 ## 3. Electrical characteristics
 
 Every figure below comes from run I, `signoff run --release signoff/agahold.toml` on commit fd37f2e. Run J, the
-same command on commit aae9450 with the same circuit, gave the same figures, the refitted model's included. Its
+same command on commit aae9450 with the same circuit, gave the same figures; its sequencer bench ran on the
+refitted parameter files of section 6. Its
 transistor runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the
 other blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices,
 50 Ω sources, kit standard-cell buffers and the next stage's 2 pF load. The corners are typ_1p20V_25C (typ),
