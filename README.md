@@ -161,7 +161,7 @@ trap or reltol = 1e-4.
 `time bash .ci/run` on a clean clone of commit f25b0d4 (`git clone . /tmp/clean`, HOME a new empty folder)
 exited 0 in 17.9 minutes with 108.5 CPU-minutes (user 107.7, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
 agahold, with its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
-passed. The commit after it changes only documents. Earlier clean-clone runs on this machine varied by about
+passed. The commits after it change only documents. Earlier clean-clone runs on this machine varied by about
 a fifth in CPU time, so the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
 cores needs about 55 to 70 minutes.
 
