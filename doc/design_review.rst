@@ -335,7 +335,7 @@ fixed seeds of signoff's mismatch samples, on the circuit of commit f61557f, and
      - The weak-boost fault at every corner would break the CPU budget.
      - About 22 CPU-minutes at four corners.
      - The fault fails bootcheck_tester, which holds bootcheck.margin_mv at the two slow corners only.
-     - ``bash .ci/run`` on a clean clone of commit f25b0d4: 17.9 minutes and 108.5 CPU-minutes on 8 cores,
+     - ``bash .ci/run`` on a clean clone of commit 01918eb: 18.1 minutes and 113.5 CPU-minutes on 8 cores,
        with the weak-boost fault rerunning bootcheck at two corners.
 
 The bootstrap errors on the extracted switch are given in the table below, from ``signoff sim`` of bootcheck at

@@ -158,33 +158,34 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit f25b0d4 (`git clone . /tmp/clean`, HOME a new empty folder)
-exited 0 in 17.9 minutes with 108.5 CPU-minutes (user 107.7, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
+`time bash .ci/run` on a clean clone of commit 01918eb (`git clone . /tmp/clean`, HOME a new empty folder)
+exited 0 in 18.1 minutes with 113.5 CPU-minutes (user 112.8, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
 agahold, with its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
-passed. The commits after it change only documents. Earlier clean-clone runs on this machine varied by about
-a fifth in CPU time, so the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2
-cores needs about 55 to 70 minutes.
+passed. The commits after it change only documents. An earlier clean-clone run of this issue, on commit f25b0d4,
+took 17.9 minutes and 108.5 CPU-minutes, and runs on this machine have varied by about a fifth in CPU time, so
+the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 55 to
+70 minutes.
 
 The time of each bench in that run is given below, summed over its runs, from the start of each deck or command
 to the end of its log, one thread a run.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 22.2 | 111 |
-| droop | 9 | 18.2 | 121 |
-| bootcheck | 4 | 15.7 | 235 |
-| stress | 4 | 10.2 | 154 |
-| offset | 30 | 5.9 | 12 |
-| pm | 4 | 5.1 | 76 |
-| startup | 4 | 4.9 | 74 |
-| model | 4 | 4.6 | 69 |
-| function | 4 | 3.1 | 47 |
-| power | 1 | 0.9 | 53 |
-| sequencer_flow | 1 | 0.8 | 49 |
-| settling | 2 | 0.8 | 24 |
-| clockgen_phases | 4 | 0.8 | 11 |
-| noise | 1 | 0.4 | 22 |
+| sfdr | 12 | 25.0 | 125 |
+| droop | 9 | 19.2 | 128 |
+| bootcheck | 4 | 15.6 | 235 |
+| stress | 4 | 10.4 | 156 |
+| startup | 4 | 6.2 | 93 |
+| offset | 30 | 5.8 | 12 |
+| pm | 4 | 5.0 | 76 |
+| model | 4 | 4.7 | 71 |
+| function | 4 | 4.0 | 60 |
+| power | 1 | 1.0 | 57 |
+| settling | 2 | 0.9 | 28 |
+| sequencer_flow | 1 | 0.8 | 51 |
+| clockgen_phases | 4 | 0.8 | 12 |
+| noise | 1 | 0.4 | 27 |
 | sequencer | 1 | under 0.1 | 2 |
 | sequencer_reset | 1 | under 0.1 | under 1 |
-| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 11 | |
+| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
 | bootswitch and holdcap configurations, with the layout fault | | about 2 | |
