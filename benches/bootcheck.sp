@@ -20,7 +20,7 @@ VSTA STASRC 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.6u {vdd} 0.601u 0
 
 .control
 set num_threads=1
-save v(test) v(freeze) v(vdd)
+save v(test) v(freeze) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.p0s)
 tran 2n 55u 0 10n
 
 * ---- Bus readings ------------------------------------------------------------------
@@ -41,6 +41,32 @@ while edge <= 8
   let reading[edge-1] = bus
   let edge = edge + 1
 end
+
+* ---- Droop and ordinary sample --------------------------------------------------------
+* The tester's droop check reads the bus 2.2 and 4.2 us into the extended
+* ordinary holds of the full-scale sequence (the first and third FREEZE rises).
+* Its ordinary sample is OUTP less OUTN of those holds, full scale less
+* mid-scale, against the 0.5 V input step.
+meas tran holdp when v(freeze)=$&half rise=1
+meas tran holdn when v(freeze)=$&half rise=3
+let openp = holdp + 2.2e-6
+let closep = holdp + 4.2e-6
+let openn = holdn + 2.2e-6
+let closen = holdn + 4.2e-6
+meas tran busp1 find v(test) at=$&openp
+meas tran busp2 find v(test) at=$&closep
+meas tran busn1 find v(test) at=$&openn
+meas tran busn2 find v(test) at=$&closen
+let tester_droop_mv = 1000*((busp2 - busp1) - (busn2 - busn1))
+let ordinary_error_mv = 1000*((reading[0] - reading[2]) - (reading[4] - reading[6]) - 0.5)
+
+* ---- Start level of the window --------------------------------------------------------
+* XP less XN where the boosted reset of the first short track (full scale, OUTP)
+* ends. The input switches stay on through it, so the level is set by the
+* reset against the input path.
+meas tran resetp find v(xdut.xp) when v(xdut.p0s)=$&half fall=1
+meas tran resetn find v(xdut.xn) when v(xdut.p0s)=$&half fall=1
+let start_level_mv = 1000*(resetp - resetn)
 
 * ---- Bootstrap error ----------------------------------------------------------------
 * Each side's ordinary reading less its short-track one, OUTP less OUTN, at full
@@ -64,5 +90,8 @@ print bootstrap_n_mv
 print bootstrap_error_mv
 print threshold_mv
 print margin_mv
+print tester_droop_mv
+print ordinary_error_mv
+print start_level_mv
 .endc
 .end
