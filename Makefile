@@ -63,6 +63,9 @@ include model/model.mk
 
 # ---- Records too long for CI, through the model --------------------------------
 include model/records.mk
+include benches/coverage.mk
+include benches/lots.mk
+include benches/boostsweep.mk
 
 clean:
 	rm -rf build

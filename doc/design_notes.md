@@ -563,3 +563,31 @@ the healthy and weak-boost errors of the typical fit are 0.783 and 1.149 mV ther
 from 0.9 to 0.97 mV, midway. The fit of the plate reset's time constant (reset_tau_s) has a residual of 12.1
 mV at typical against 1.8 mV before; its cause was not looked into, and the model bench holds only the held
 samples to its row.
+
+## 31. The bootstrap check on every lot at the tester's supply
+
+The threshold of 28.45 mV was set at the two slow corners, where the supply is the tester's 1.08 V. The tester
+applies that supply to parts of every lot, so the check was run at 1.08 V on the typical and fast lots as well
+(`make lots` on commit a026660, extracted switch). The bootstrap errors are given in mV in the table below. The
+halved part is the planted fault tests/faults/weak_boost.patch (every boost capacitor at half its area).
+
+| Lot at 1.08 V | −40 °C healthy | −40 °C halved | 85 °C healthy | 85 °C halved |
+|---|---|---|---|---|
+| typical | 28.14 | 32.40 | 26.91 | 29.90 |
+| slow (wcs passives) | 26.40 | 31.18 | 27.02 | 30.03 |
+| fast (bcs passives) | 29.46 | 32.94 | 29.11 | 31.52 |
+
+A healthy part of the fast lot fails the threshold at both temperatures. The window is an RC of rppd and
+cap_cmim and is shortest with bcs passives, while at 1.08 V the input path of a fast lot is not much faster
+than that of a typical one, so fewer time constants fit in the window. This is the cause already seen at the
+slow crossings with bcs passives (note 30). The halved part adds 2.4 to 4.8 mV on each lot, hardly more than the
+3.1 mV by which the healthy figure moves from lot to lot.
+
+The row bootcheck_lots now holds the healthy part on the typical and fast lots at 1.08 V and both temperatures,
+beside bootcheck_tester on the slow lot, and it stands in signoff/pending until a check whose healthy figure
+does not move with the lot is built. The threshold was not moved. A threshold between 29.46 and 29.90 mV would
+separate the nominal parts by 0.2 mV a side, far less than the healthy mismatch spread (eight samples over
+25.15 to 27.27 mV at slow_1p08V_m40C, note 28) and the 0.5 mV an ohm that the source moves the figure on the
+fast lot (26.92 and 31.89 mV at 45 and 55 Ω, −40 °C). Before that check is designed, the defect that it
+must catch was sized by a sweep of the boost capacitor against the converter-facing rows (doc/boostsweep.md),
+and the test mode's coverage of single opens and shorts in the switch was counted (doc/coverage.md).
