@@ -48,12 +48,12 @@ SHORT_OHM    = 10
 SHORT_REASON = ("This is a hard short, an order of magnitude below the 130 Ω of the sampling switch, "
                 "the lowest resistance in the cell.")
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-TERMINALS  = ("drain", "gate", "source", "body")
-BOOST      = "XCB"
+MOS_MODELS  = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS   = ("drain", "gate", "source", "body")
+BOOST       = "XCB"
 BOOST_MODEL = "cap_cmim"
-PLATES     = ("top", "bottom")
-LETTERS    = {"drain": "d", "gate": "g", "source": "s", "body": "b", "top": "top", "bottom": "bottom"}
+PLATES      = ("top", "bottom")
+LETTERS     = {"drain": "d", "gate": "g", "source": "s", "body": "b", "top": "top", "bottom": "bottom"}
 
 FIGURES = ("bootstrap_error_mv", "threshold_mv", "margin_mv", "tester_droop_mv",
            "ordinary_error_mv", "start_level_mv")
@@ -105,8 +105,6 @@ def parse_cell(text, cell=CELL):
     starts = [index for index, line in enumerate(lines) if header.match(code(line))]
     if len(starts) != 1:
         raise CoverageError(f"the netlist holds {len(starts)} '.subckt {cell}' lines, not one")
-    ports = code(lines[starts[0]]).split()[2:]
-
     devices = []
     for index in range(starts[0] + 1, len(lines)):
         line = code(lines[index])
@@ -136,12 +134,12 @@ def parse_cell(text, cell=CELL):
         raise CoverageError(f"the cell holds no boost capacitor {BOOST}")
     if not any(device.model in MOS_MODELS for device in devices):
         raise CoverageError("the cell holds no MOS device")
-    return ports, devices
+    return devices
 
 
 def fault_list(text):
     """The healthy reference, then each device's opens and its new shorts."""
-    _, devices = parse_cell(text)
+    devices = parse_cell(text)
     faults = [Fault("healthy", "healthy")]
     shorts = {}
     for device in devices:
@@ -167,7 +165,7 @@ def faulted_cell(text, fault):
     """The cell's text with one fault, under the cell's own name."""
     if fault.kind == "healthy":
         return text
-    _, devices = parse_cell(text)
+    devices = parse_cell(text)
     lines = text.split("\n")
     nets = {net.upper() for device in devices for net in device.terminals.values()}
 
@@ -365,11 +363,17 @@ def run_all(faults, text, cores, only, invocation):
         shutil.rmtree(RUNS)
     RUNS.mkdir(parents=True, exist_ok=True)
     status = (git("status", "--porcelain") or "").splitlines()
-    record = {"number": len(runs) + 1, "command": invocation, "commit": (git("rev-parse", "--short", "HEAD") or "").strip() or None,
-              "changed": sorted(line[3:] for line in status if not line.startswith("??")),
-              "untracked": sorted(line[3:] for line in status if line.startswith("??")), "cores": cores,
-              "started": datetime.datetime.now().astimezone().isoformat(timespec="seconds"),
-              "faults": [fault.name for fault in faults], "finished": None}
+    record = {
+        "number":    len(runs) + 1,
+        "command":   invocation,
+        "commit":    (git("rev-parse", "--short", "HEAD") or "").strip() or None,
+        "changed":   sorted(line[3:] for line in status if not line.startswith("??")),
+        "untracked": sorted(line[3:] for line in status if line.startswith("??")),
+        "cores":     cores,
+        "started":   datetime.datetime.now().astimezone().isoformat(timespec="seconds"),
+        "faults":    [fault.name for fault in faults],
+        "finished":  None,
+    }
     runs.append(record)
     RUN_LIST.write_text(json.dumps(runs, indent=1))
 
@@ -386,9 +390,10 @@ def run_all(faults, text, cores, only, invocation):
             return None
 
     # Every copy is made before the first simulation, so that all runs see one
-    # state of the working tree, which others edit meanwhile.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
-        ready = [fault for fault in pool.map(lambda fault: guarded(prepare, fault, text), faults) if fault]
+    # state of the working tree, which others edit meanwhile. The copies are
+    # made one at a time, because the kit's PCells are placed one at a time:
+    # with three copies drawn at once, KLayout once failed to load a PCell module.
+    ready = [fault for fault in faults if guarded(prepare, fault, text)]
     record["copied"] = datetime.datetime.now().astimezone().isoformat(timespec="seconds")
     RUN_LIST.write_text(json.dumps(runs, indent=1))
 
@@ -589,6 +594,11 @@ def write_record(faults, limits, reasons, runs, path=RECORD_FILE):
     out.append(table(["Run", "Command", "Commit at the start", "Cores", "Faults", "CPU-minutes", "Wall minutes",
                       "Started"], rows) + "\n")
     for run in runs:
+        for failure in run.get("failures", []):
+            name, _, error = failure.partition(": ")
+            causes = [line.strip() for line in error.splitlines() if "Error" in line] or [error.strip()]
+            out.append(f"In run {run['number']} the copy for {name} could not be made, so the fault did not run "
+                       f"there. The copy's build reported `{causes[0]}` and `{causes[-1]}`.\n")
         if run["changed"] or run.get("untracked"):
             out.append(f"The copies of run {run['number']} hold the working tree as it stood at the start, which "
                        f"differed from its commit in {', '.join(run['changed']) or 'no tracked file'} and also "
@@ -625,7 +635,7 @@ def write_record(faults, limits, reasons, runs, path=RECORD_FILE):
     for fault in listed:
         result = results[fault.name]
         state, checks = outcome(result, limits)
-        figures = result["attempts"][0]["figures"] if result else {}
+        figures = result["attempts"][0]["figures"] if state in ("caught", "missed") else {}
         verdict = ", ".join(checks) if state == "caught" else state
         if state == "stopped":
             verdict = stop_text(result["attempts"][0])
@@ -661,14 +671,19 @@ def write_record(faults, limits, reasons, runs, path=RECORD_FILE):
     out.append("## 6. Misses\n")
     missed = [fault for fault in listed if outcome(results[fault.name], limits)[0] == "missed"]
     if missed:
-        out.append("Every missed fault is given in the table below with the check that came nearest to its "
-                   "limit (the figure's share of it) and the reason written in benches/coverage_reasons.toml.\n")
+        out.append("Every missed fault is given in the table below with its figures in mV, the check that came "
+                   "nearest to its limit (the figure's share of it) and the reason written in "
+                   "benches/coverage_reasons.toml.\n")
         rows = []
         for fault in missed:
-            check, part = nearest_check(results[fault.name]["attempts"][0]["figures"], limits)
-            rows.append([fault.name, site_text(fault), f"{check}, {100 * part:.0f} %",
+            figures = results[fault.name]["attempts"][0]["figures"]
+            check, part = nearest_check(figures, limits)
+            rows.append([fault.name, site_text(fault), number(figures["bootstrap_error_mv"]),
+                         number(figures["tester_droop_mv"], 4), number(figures["ordinary_error_mv"]),
+                         number(figures["start_level_mv"], 2), f"{check}, {100 * part:.0f} %",
                          reasons.get(fault.name, "no reason recorded")])
-        out.append(table(["Fault", "Terminals", "Nearest check", "Reason"], rows) + "\n")
+        out.append(table(["Fault", "Terminals", "Bootstrap error", "Droop", "Ordinary error", "Start level",
+                          "Nearest check", "Reason"], rows) + "\n")
     else:
         out.append("No fault that ran was missed.\n")
 
@@ -689,7 +704,7 @@ def write_record(faults, limits, reasons, runs, path=RECORD_FILE):
                     state = stop_text(attempt)
                     if attempt["stop_s"] is not None:
                         state += ", " + coinciding(attempt["stop_s"], RUNS / fault.name / "project")
-                figures = attempt["figures"]
+                figures = attempt["figures"] if attempt["complete"] else {}
                 rows.append([fault.name, attempt["options"], state, number(figures.get("margin_mv")),
                              number(figures.get("tester_droop_mv"), 4), number(figures.get("ordinary_error_mv")),
                              " / ".join(attempt["errors"][:2]).replace("|", "/")])
