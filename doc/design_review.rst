@@ -367,3 +367,161 @@ with XBSP and XBSR extracted. The threshold is 28.45 mV.
      - 29.47 (fails)
      - stopped at 23.5 µs (VINP); 29.22 (trap) and 28.63 (reltol 1e-4), fails
      - not run
+
+5. Review of the fourth landing
+-------------------------------
+
+The fourth landing (commit aac2131) was reviewed by runs of the bootstrap check at the tester's 1.08 V on every
+lot, where a lot is the process and passives of a locked corner. Each finding is listed below with the run
+before, the fix and the run after. The lot records are ``make lots`` on commit a026660 (signoff/records/
+bootcheck_lots.toml on the project and on copies, extracted switch unless a schematic cell is named), the sweep
+is ``make boostsweep`` (doc/boostsweep.md) and the coverage is ``make coverage`` (doc/coverage.md). None of
+these runs is part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 24 28
+
+   * - No.
+     - Case
+     - Run before
+     - Fix
+     - Run after
+   * - 31
+     - The tester applies 1.08 V to parts of every lot, and a healthy part of the fast lot fails the check.
+     - Healthy 29.46 and 29.11 mV on the fast lot at −40 and 85 °C against the 28.45 mV threshold (margins
+       −1.01 and −0.66 mV). The halved part reads 29.90 mV on the typical lot at 85 °C.
+     - The row bootcheck_lots holds the healthy part on the typical and fast lots at 1.08 V and both
+       temperatures, beside bootcheck_tester on the slow lot. It stands in signoff/pending until a check whose
+       healthy figure does not move with the lot is built. The threshold is not moved (design note 31).
+     - Lot records below. The row runs in CI and is listed as failing on the fast lot.
+   * - 32
+     - The halved part meets every converter-facing row, so the check looks for a defect that the converter
+       does not feel.
+     - Both sides halved (sweep, schematic cells): function 1.93 and 3.00 mV, sfdr 76.43 dB at slow_1p08V_85C
+       (the −40 °C sfdr run stopped), against 1.92 and 2.99 mV and 98.36 and 76.45 dB at full size.
+     - ``make boostsweep`` sweeps the boost capacitor's area against function, sfdr, settling and droop at 1.08
+       V. Both sides together fail only when the capacitor is open. The P side alone fails sfdr at 0.08 of the
+       area (61.77 dB on the slow lot and 65.75 dB on the typical lot at −40 °C), because the two sides no
+       longer distort alike. The defect to catch is therefore the P side alone at 0.15, one step above.
+     - The P side at 0.15 meets every row on the slow and typical lots (sfdr at least 76.03 dB). On the fast lot
+       at −40 °C its sfdr run stopped (84.18 dB with reltol 1e-4 and 84.28 dB with trap). Today's check catches it
+       on every lot, with errors of 47.67 to 57.94 mV (lot records below).
+   * - 33
+     - The window's start level rests on the plate reset against the input switches.
+     - Healthy, slow_1p08V_85C: XP − XN at the end of the boosted reset 117.4 mV, error 27.02 mV.
+     - The start level is printed by bootcheck (start_level_mv) and recorded with each switch's capacitor
+       halved alone, each against the same switch from the schematic at full size. A start level that does
+       not rest on that ratio is left to the next check.
+     - Single-switch table below. Halving the reset alone raises the start level by 10.1 mV and lowers the
+       error by 2.2 mV, which offsets most of the 2.7 and 2.9 mV that halving one input switch adds.
+   * - 34
+     - The datasheet said that every healthy part passes, and its source tolerance and pin model were too
+       narrow.
+     - 50 Ω ± 2 Ω up to 1 GHz, no package inductance.
+     - Datasheet section 5 states 50 Ω ± 5 Ω a pin, the figures on every lot and the lots that the threshold
+       rejects. A copy with 2 nH in series at each input pin (signoff/records/package.patch) is recorded.
+     - Fast lot at −40 °C, the least healthy margin: healthy 26.92 and 31.89 mV at 45 and 55 Ω, halved 30.52 and
+       35.35 mV, the P side at 0.15 52.60 and 57.94 mV. With 2 nH a pin the healthy part reads 25.80 mV against
+       29.46 mV without, so the package moves the figure by 3.7 mV.
+   * - 35
+     - No figure says which single opens and shorts of the switch the test mode catches.
+     - None.
+     - ``make coverage`` places each single open and short in XBSP of a copy (schematic, typical lot, 1.08 V,
+       25 °C) and runs the tester's program, which reads the bootstrap check, the droop check and an ordinary
+       held sample from one run.
+     - 98 listed faults (42 opens and 56 shorted terminal pairs, 71 distinct circuits): 68 caught (69.4 %), 34
+       by the bootstrap check, 8 by the droop check and 59 by the ordinary sample. 20 are missed, mostly body
+       opens and devices whose loss another makes up in track, and 10 stopped with "timestep too small" and count
+       as not caught. "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports 87.9 % of 66. The
+       healthy schematic part reads 18.54 mV here (margin 9.91 mV). The first 20 runs had two 0 H inductors at
+       the input pins in their bench copy, a working state that was taken back because it moved the extracted
+       healthy figure at slow_1p08V_85C by 0.17 mV. The healthy reference and short_vin_vout, the only fault of
+       those within 1 mV of a limit (ordinary error 5.019 mV), were run again without them and gave the same
+       figures.
+   * - 39
+     - The switch's gate_drive row fails near 0.93 of the capacitor and sizes nothing that a check can see.
+     - None.
+     - The defect is sized by the converter-facing rows (finding 32). The halved capacitor is a design slip in
+       signoff/bootswitch.toml, a ``[[fault]]`` with tests/faults/weak_boost.patch aimed at gate_drive.
+     - ``signoff run signoff/bootswitch.toml``: the fault is caught, gate drive 0.800 to 0.845 of VDD over the
+       four corners against 0.88.
+   * - 40
+     - The new runs would break the CPU budget.
+     - CI took 113.5 CPU-minutes, and the every-lot runs of three parts add about 100.
+     - In CI only bootcheck_lots (four bootcheck runs of the healthy part) and the design slip's gate_drive
+       runs are added; the faults of agahold aim at the slow corners. The defective parts, the sweep and the
+       coverage are make targets outside CI.
+     - ``bash .ci/run`` on a clean clone of commit d737165, with an empty HOME: exit 0 with 131.3 CPU-minutes,
+       bootcheck_lots listed as open and every fault caught. The README gives the run on the final commit.
+
+The bootstrap errors in mV on every lot at 1.08 V are given in the table below (``make lots`` on commit
+a026660, extracted switch except the P side at 0.15, whose XBSP cell is from the schematic). The threshold is
+28.45 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Part
+     - typical, −40 °C
+     - typical, 85 °C
+     - slow, −40 °C
+     - slow, 85 °C
+     - fast, −40 °C
+     - fast, 85 °C
+   * - Healthy
+     - 28.14
+     - 26.91
+     - 26.40
+     - 27.02
+     - 29.46 (fails)
+     - 29.11 (fails)
+   * - Both sides halved
+     - 32.40
+     - 29.90
+     - 31.18
+     - 30.03
+     - 32.94
+     - 31.52
+   * - P side at 0.15 of the area
+     - 56.41
+     - 47.67
+     - 55.82
+     - 49.09
+     - 55.21
+     - 50.08
+
+The start levels and errors with one switch's capacitor changed are given in the table below, at
+slow_1p08V_85C. The changed instance is a schematic cell, at full size for reference and at half the area, and
+the other two instances keep the extracted switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Changed instance
+     - Start level, full (mV)
+     - Start level, half (mV)
+     - Error, full (mV)
+     - Error, half (mV)
+   * - XBSP (P input switch)
+     - 118.2
+     - 115.1
+     - 26.07
+     - 28.73
+   * - XBSN (N input switch)
+     - 118.5
+     - 112.3
+     - 26.70
+     - 29.56
+   * - XBSR (plate reset)
+     - 113.8
+     - 123.9
+     - 22.84
+     - 20.68
+   * - None (every switch extracted)
+     - 117.4
+     -
+     - 27.02
+     -

@@ -39,7 +39,9 @@ estimated wire loads (schematic, drawn blocks extracted). The clock phase rows s
 generator alone, the model rows come from the real-number model against the transistors, and the rows of
 bootswitch and holdcap simulate each drawn block alone from its extraction. The corners are typ_1p20V_25C,
 slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and fast_1p32V_85C (bcs passives), and the mismatch rows
-use fixed-seed samples at the corner named.
+use fixed-seed samples at the corner named. The row bootcheck_lots came after run J. It runs bootcheck on the
+typical and fast corners' process and passives at the tester's 1.08 V, at −40 and 85 °C, and its figures come
+from `make lots` on commit a026660.
 
 The rows of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml are given in the table
 below with their figure at each corner and their limit. The bootstrap errors behind the check margins are
@@ -61,6 +63,7 @@ given in section 5 of the datasheet.
 | Largest device voltage (stress) | 1.256 | 1.297 | 1.225 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
 | Power (power) | 0.156 | | | | ≤ 0.8 mW | schematic, drawn blocks extracted |
 | Bootstrap check margin, healthy part (bootcheck, bootcheck_tester) | 8.698 | 2.046 | 1.431 | 7.398 | ≥ 0 mV | schematic, drawn blocks extracted |
+| Bootstrap check margin, healthy part of the typical and fast lots at 1.08 V, −40 / 85 °C (bootcheck_lots) | 0.307 / 1.542 | | | −1.014 / −0.662 | ≥ 0 mV, not met | schematic, drawn blocks extracted |
 | Offset sigma, 30 mismatch samples (offset) | 1.413 | | | | < 2 mV stretch | schematic, drawn blocks extracted |
 | Model against the transistors, rms (model) | 0.313 | | | | ≤ 1 mV | model and schematic |
 | Fitted on-resistance (model_ron) | 85.69 | 118.1 | 126.5 | 80.31 | ≤ 150 Ω | model fit |
@@ -81,8 +84,9 @@ ns of hold slack and 0 routing violations. The rule margins of the drawn blocks 
 2.0 µm (Metal1) and 0.36 µm (Metal2 to 5) in bootswitch, and 1.40 µm (Metal2 to 5) in holdcap. The three planted
 faults of agahold (an OTA tail at a quarter of its width, which moves the fitted time constant, a sequencer
 that raises SELN in the period in which SELP falls, and both boost capacitors halved, which fails the
-bootstrap check at 1.08 V with errors of 31.18 and 30.03 mV against its 28.45 mV threshold) and the layout fault
-of bootswitch were caught. The stress row holds 4 mV of margin at fast_1p32V_85C (1.3660 V), on PMOS devices of
+bootstrap check at 1.08 V with errors of 31.18 and 30.03 mV against its 28.45 mV threshold) and the two faults
+of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip, which
+fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at fast_1p32V_85C (1.3660 V), on PMOS devices of
 the extracted switch XBSP in the test-mode run.
 
 ## 2. Contents
@@ -128,6 +132,9 @@ are listed below.
 | `make records` | Long spectrum and ramp through the model at each corner, into doc/model_records.md |
 | `make crossings` | Corner crossings of the shortest benches, into doc/crossings.md |
 | `signoff sim signoff/records/bootcheck_records.toml bootcheck --corner CORNER` | Bootstrap check under eight fixed-seed mismatch samples, outside CI |
+| `make lots` | Bootstrap check on every lot at 1.08 V for the healthy, halved and swept parts, outside CI (design review, section 5) |
+| `make boostsweep` | Boost capacitor swept against the converter-facing rows at 1.08 V, into doc/boostsweep.md |
+| `make coverage` | Single opens and shorts of the P-side switch through the tester's program, into doc/coverage.md |
 | `python3 doc/plots.py` | Datasheet plots from the last `signoff run signoff/agahold.toml` |
 
 ## 4. Sign-off
@@ -147,6 +154,7 @@ The items still open are listed in the table below. Each stands in signoff/pendi
 | p0_length | 3.522 ns at slow_1p08V_m40C, 3.392 ns at slow_1p08V_85C | 2 to 3 ns, out of reach |
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV (doc/crossings.md, commit 02246bf) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
+| bootcheck_lots, the healthy part of the fast lot at 1.08 V | margin −1.01 mV at −40 °C and −0.66 mV at 85 °C (`make lots` on commit a026660) | ≥ 0 mV |
 
 The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed
 mismatch samples of the healthy part at each slow corner and of the weak part at slow_1p08V_85C, the healthy

@@ -115,6 +115,7 @@ The main figures are given in the table below.
 | Largest device voltage | Tracking and hold, test mode at both input polarities, every corner | 1.225 | 1.256 | 1.366 | ≤ 1.37 | V |
 | Power | typ, 2 MS/s, bias included | | 0.156 | | ≤ 0.8 | mW |
 | Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner | 1.43 | 8.70 | 8.70 | ≥ 0 | mV |
+| Bootstrap check margin, every lot at 1.08 V | Healthy part, typical and fast lots at −40 and 85 °C (`make lots`, commit a026660), not met | −1.01 | | 1.54 | ≥ 0 | mV |
 | Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.41 | | < 2 (stretch) | mV |
 
 The SFDR stretch row (74 dB) is met at every corner, with its least figure of 76.39 dB at slow_1p08V_85C, and
@@ -193,12 +194,13 @@ FREEZE rises.
 | Droop | VINP − VINN = +0.5 V for the whole sequence | TEST at 2.2 and 4.2 µs into the extended ordinary hold of each side | (change with OUTP on the bus) − (change with OUTN on the bus) | ≤ 1 mV |
 | Bootstrap | First sequence at full scale (+0.5 V) for both sides, second sequence at mid-scale (0 V) | TEST at 3.9 µs into each extended ordinary hold and each extended short-track hold | (ordinary − short-track) of OUTP less that of OUTN at full scale, less the same at mid-scale | ≤ 28.45 mV |
 
-The source impedance at VINP and VINN is a test condition of the bootstrap check: 50 Ω ± 2 Ω a pin, resistive up
-to 1 GHz. The short window is a few input-path time constants long, and the source is about a sixth of that
-path, so the figure moves by about 0.4 mV an ohm. The bootstrap check runs at 1.08 V, where a weak boost costs
-the most gate drive. Reading OUTP less OUTN from two short-track samples taken alike removes the output common
-mode, which the short track moves by a few millivolts with mismatch, and the mid-scale sequence removes
-offset, gain error and the charge error of the short window itself.
+The source impedance at VINP and VINN is a test condition of the bootstrap check: 50 Ω ± 5 Ω a pin, which a
+load board holds. The short window is a few input-path time constants long, and the source is about a sixth of
+that path, so the figure moves by about 0.5 mV an ohm. The package's series inductance is part of the path as
+well (section 5.3). The bootstrap check runs at 1.08 V, where a weak boost costs the most gate drive, and the
+tester applies that supply to parts of every lot. Reading OUTP less OUTN from two short-track samples taken
+alike removes the output common mode, which the short track moves by a few millivolts with mismatch, and the
+mid-scale sequence removes offset, gain error and the charge error of the short window itself.
 
 ### 5.3 What the test mode screens
 
@@ -206,25 +208,42 @@ The droop check screens a leaking switch or hold plate. A copy with a 1 nA curre
 a tester droop of 1.11 mV at fast_1p32V_85C (`signoff sim` of the droop bench on the schematic at commit
 a87adae), against 0.0047 mV for the healthy part.
 
-The bootstrap check screens a weak boost capacitor at 1.08 V. The errors on the extracted switch are given in
-mV in the table below, from `signoff sim` of bootcheck at each corner on the circuit of commit f61557f. The weak
-part has both boost capacitors halved (tests/faults/weak_boost.patch, layout drawn again).
+The bootstrap check is meant to screen a failing boost circuit. The defect that the converter feels was found
+by sweeping the boost capacitor's area against the held-sample error, SFDR, settling and droop at 1.08 V
+(`make boostsweep`, doc/boostsweep.md, with the changed switch cells from the schematic). With both sides
+weakened together no row fails until the capacitor is open. With the P side alone, SFDR fails at 0.08 of the
+area (61.77 dB on the slow lot and 65.75 dB on the typical lot at −40 °C), because the two sides then distort
+unlike each other. The defect that the check must catch, one step above, is therefore the P side alone at 0.15
+of the area. A part with both boost capacitors halved meets every one of those rows (SFDR 76.43 dB at
+slow_1p08V_85C against 76.45 dB at full size).
 
-| Part | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
-|---|---|---|---|---|
-| Healthy | 19.70 | 26.32 | 26.99 | 21.06 |
-| Both boost capacitors halved | 21.03 | 30.96 | 29.92 | 21.74 |
+The bootstrap errors on every lot at 1.08 V are given in mV in the table below, from `make lots` on commit
+a026660 (extracted switch, except the changed XBSP cell of the P side at 0.15, which is from the schematic).
+The halved part is tests/faults/weak_boost.patch.
 
-Every healthy part passes the 28.45 mV threshold, with 1.46 mV to spare at slow_1p08V_85C, and the weak part
-fails it at both slow corners. At the typical and fast corners the weak part passes, because the window holds
-more time constants there, so the check is run at 1.08 V. Eight fixed-seed mismatch samples of the healthy part
-at each slow corner read 25.15 to 27.27 mV at slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C,
-and eight of the weak part at slow_1p08V_85C read 28.88 to 30.50 mV, so every sample fell on its side of the
-threshold. At the ends of the source tolerance the healthy part read 27.11 and 27.87 mV at 52 Ω (slow_1p08V_m40C
-and slow_1p08V_85C) and the weak part 29.18 mV at 48 Ω (slow_1p08V_85C). A part with only the N side's
-capacitor halved read 29.47 mV at slow_1p08V_m40C. At slow_1p08V_85C its run stopped at the start of OUTN's
-short track with "timestep too small" at VINP, and the same deck read 29.22 mV with method = trap and 28.63 mV
-with reltol = 1e-4, both above the threshold.
+| Part | typical, −40 °C | typical, 85 °C | slow, −40 °C | slow, 85 °C | fast, −40 °C | fast, 85 °C |
+|---|---|---|---|---|---|---|
+| Healthy | 28.14 | 26.91 | 26.40 | 27.02 | 29.46 | 29.11 |
+| Both boost capacitors halved | 32.40 | 29.90 | 31.18 | 30.03 | 32.94 | 31.52 |
+| P side alone at 0.15 of the area | 56.41 | 47.67 | 55.82 | 49.09 | 55.21 | 50.08 |
+
+The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, so it does not yet serve
+the test floor. It passes the healthy part of the typical and slow lots, with 0.31 mV to spare on the typical
+lot at −40 °C. It catches the P side at 0.15 on every lot by at least 19 mV, and the halved part on every lot.
+On the fast lot at −40 °C, where the healthy margin is least, the ends of the source tolerance give 26.92 and
+31.89 mV for the healthy part at 45 and 55 Ω, 30.52 and 35.35 mV for the halved part, and 52.60 and 57.94 mV
+for the P side at 0.15. With 2 nH in series at each input pin the healthy part there reads 25.80 mV, 3.7 mV
+below the figure without it. A check whose healthy figure does not move with the lot, the source or the
+package is not built yet. Eight fixed-seed mismatch samples of the healthy part read 25.15 to 27.27 mV at
+slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C on the circuit of commit f61557f.
+
+The single opens and shorts of the P-side switch that the test mode catches are counted by `make coverage`
+(doc/coverage.md), on the schematic at the typical lot, 1.08 V and 25 °C. Of the 98 listed faults (42 opens and 56
+shorted terminal pairs, 71 distinct circuits) the three checks catch 68 (69.4 %): the bootstrap check 34, the
+droop check 8 and the ordinary sample 59. Twenty are missed, most of them body opens and opens of a device
+whose loss another device makes up in track, and ten stopped with "timestep too small" and are counted as not
+caught. "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports 87.9 % of 66 catastrophic
+faults.
 
 ## 6. Real-number model
 
@@ -377,6 +396,7 @@ of open items with its reason and the attempts made.
 | Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C (run I) | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV | ≥ 0 mV | Crossings run on commit 02246bf (doc/crossings.md), outside CI; out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 02246bf |
+| Bootstrap check on the fast lot at 1.08 V | margin −1.01 mV at −40 °C and −0.66 mV at 85 °C | ≥ 0 mV | `make lots` on commit a026660; the row bootcheck_lots runs in CI |
 
 The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
 the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns
