@@ -452,8 +452,8 @@ these runs is part of CI.
      - In CI only bootcheck_lots (four bootcheck runs of the healthy part) and the design slip's gate_drive
        runs are added; the faults of agahold aim at the slow corners. The defective parts, the sweep and the
        coverage are make targets outside CI.
-     - ``bash .ci/run`` on a clean clone of commit d737165, with an empty HOME: exit 0 with 131.3 CPU-minutes,
-       bootcheck_lots listed as open and every fault caught. The README gives the run on the final commit.
+     - ``bash .ci/run`` on a clean clone of commit 8d8b26c, with an empty HOME: exit 0 in 20.9 minutes with
+       126.4 CPU-minutes on 8 cores, bootcheck_lots listed as open and every fault caught.
 
 The bootstrap errors in mV on every lot at 1.08 V are given in the table below (``make lots`` on commit
 a026660, extracted switch except the P side at 0.15, whose XBSP cell is from the schematic). The threshold is

@@ -143,8 +143,11 @@ Run J is `signoff run --release` of each configuration in signoff/: agahold on c
 104 CPU-minutes on 8 cores), bootswitch and holdcap on commit 02246bf. It ended SIGNOFF PASS for bootswitch and
 holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of its 30 rows passed, and
 nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each (doc/attempts).
-Its lock and faults checks passed, with all three faults caught. The commits after aae9450 change only
-documents. CI runs `signoff run` without `--release`, which ends the same way.
+Its lock and faults checks passed, with all three faults caught. Since run J the row bootcheck_lots, the
+design-slip fault of bootswitch and the records outside CI have been added, and no release run has been made
+since. CI runs `signoff run` without `--release`. On commit 8d8b26c it ended SIGNOFF OPEN for agahold, with 28
+of its 31 rows passed and bootcheck_lots open besides the two clock rows, and SIGNOFF PASS for bootswitch and
+holdcap.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
@@ -166,34 +169,39 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit 01918eb (`git clone . /tmp/clean`, HOME a new empty folder)
-exited 0 in 18.1 minutes with 113.5 CPU-minutes (user 112.8, system 0.8) on 8 cores. It ended SIGNOFF OPEN for
-agahold, with its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, and its 165 pytest cases
-passed. The commits after it change only documents. An earlier clean-clone run of this issue, on commit f25b0d4,
-took 17.9 minutes and 108.5 CPU-minutes, and runs on this machine have varied by about a fifth in CPU time, so
-the run stays within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 55 to
-70 minutes.
+`time bash .ci/run` on a clean clone of commit 8d8b26c (`git clone . /tmp/clean`, HOME a new empty folder)
+exited 0 in 20.9 minutes with 126.4 CPU-minutes (user 125.5, system 0.9) on 8 cores. It ended SIGNOFF OPEN for
+agahold, with bootcheck_lots, nonoverlap and p0_length listed as open and its three faults caught, and SIGNOFF
+PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244 pytest cases passed. The
+commits after it change only documents and the coverage record, and its pytest cases passed again on the final
+commit. An earlier clean-clone run of this issue, on commit d737165, exited 0 with 131.3 CPU-minutes while other
+runs shared the machine. Runs on this machine have varied by about a fifth in CPU time, so the run stays within
+the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 65 to 80 minutes.
 
 The time of each bench in that run is given below, summed over its runs, from the start of each deck or command
 to the end of its log, one thread a run.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| sfdr | 12 | 25.0 | 125 |
-| droop | 9 | 19.2 | 128 |
-| bootcheck | 4 | 15.6 | 235 |
-| stress | 4 | 10.4 | 156 |
-| startup | 4 | 6.2 | 93 |
-| offset | 30 | 5.8 | 12 |
-| pm | 4 | 5.0 | 76 |
-| model | 4 | 4.7 | 71 |
-| function | 4 | 4.0 | 60 |
-| power | 1 | 1.0 | 57 |
-| settling | 2 | 0.9 | 28 |
-| sequencer_flow | 1 | 0.8 | 51 |
-| clockgen_phases | 4 | 0.8 | 12 |
-| noise | 1 | 0.4 | 27 |
+| bootcheck | 8 | 34.6 | 259 |
+| sfdr | 12 | 21.9 | 109 |
+| droop | 9 | 16.5 | 110 |
+| stress | 4 | 11.0 | 165 |
+| offset | 30 | 6.3 | 13 |
+| model | 4 | 5.7 | 85 |
+| startup | 4 | 5.0 | 76 |
+| pm | 4 | 4.4 | 66 |
+| function | 4 | 3.4 | 51 |
+| power | 1 | 1.0 | 58 |
+| sequencer_flow | 1 | 1.0 | 58 |
+| clockgen_phases | 4 | 0.9 | 13 |
+| settling | 2 | 0.8 | 24 |
+| noise | 1 | 0.4 | 22 |
 | sequencer | 1 | under 0.1 | 2 |
 | sequencer_reset | 1 | under 0.1 | under 1 |
 | faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
-| bootswitch and holdcap configurations, with the layout fault | | about 2 | |
+| bootswitch and holdcap configurations, with both faults of bootswitch | | about 2 | |
+
+The records outside CI took the times below on this machine: `make boostsweep` 178 CPU-minutes (75 minutes on
+3 cores), `make coverage` 337 CPU-minutes (114 minutes on 3 cores), and the lot runs of `make lots` about 33
+CPU-minutes for each of the healthy, halved and swept parts on 2 cores.

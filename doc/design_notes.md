@@ -591,3 +591,37 @@ separate the nominal parts by 0.2 mV a side, far less than the healthy mismatch 
 fast lot (26.92 and 31.89 mV at 45 and 55 Ω, −40 °C). Before that check is designed, the defect that it
 must catch was sized by a sweep of the boost capacitor against the converter-facing rows (doc/boostsweep.md),
 and the test mode's coverage of single opens and shorts in the switch was counted (doc/coverage.md).
+
+## 32. Bench state and stops in the records of the every-lot check
+
+To record a run with package inductance, series inductors set by a parameter that stayed at zero in every row
+were first added at the input pins of the bench surroundings. With two 0 H inductors the extracted healthy part
+read 26.85 mV at slow_1p08V_85C against 27.02 mV without them, and 28.24 mV against 28.14 mV on the typical lot
+at −40 °C, because the inductor branches take part in the step control. The bench was taken back within
+minutes, so every row of CI runs the bench of run J, and the package run is a copy with
+signoff/records/package.patch applied (2 nH at each pin). The lot records made in that state were run again.
+The first 20 coverage runs carried the two inductors as well; the healthy reference and short_vin_vout, the
+only one of them within 1 mV of a limit, were run again without them and gave the same figures (18.54 and
+5.019 mV).
+
+The stops met in the sweep and the coverage runs are given in the table below. Each was run again with
+reltol 1e-4 and with method trap in a copy of its own. No bench event was moved, because the bench files were
+held as committed, and no circuit was taken back. Every sweep stop was in sfdr with a schematic switch cell,
+and both retries ran through. The coverage stops lie on a CLK rise of the bench's clock source, or 18 ns after
+one, in faulted circuits, and they count as not caught.
+
+| Run | Instant and node | Event at that instant | reltol 1e-4 | method trap |
+|---|---|---|---|---|
+| sweep, both sides at 0.5, sfdr, slow_1p08V_m40C | 27 µs, xclk.net1 | CLK edge | 97.73 dB | 82.23 dB |
+| sweep, both sides at 0.35, sfdr, slow_1p08V_m40C | 101.8 ns, VINP | supply ramp | 96.95 dB | 82.76 dB |
+| sweep, P side at 0.35, sfdr, slow_1p08V_m40C | 35.5 µs, TEST | CLK edge | 95.62 dB | 89.64 dB |
+| sweep, P side at 0.15, sfdr, fast lot at 1.08 V and −40 °C | 25 µs, VINP | CLK edge | 84.18 dB | 84.28 dB |
+| coverage, seven faulted circuits (doc/coverage.md, section 7) | 15.5 to 30.5 µs | CLK rise | five ran through | every one ran through |
+
+At −40 °C on the slow lot, method trap gave 6 to 15 dB less SFDR than gear at reltol 1e-4, whose figures lie
+between those of the neighbouring fractions under the rows' gear at reltol 1e-3. The rows keep gear. The cause of the difference under trap was not
+looked into.
+
+In the first coverage run three copies were drawn at once, and in one of them KLayout could not load a kit
+PCell module, as the kit's PCells must be placed one at a time. The coverage script now makes its copies one
+at a time.
