@@ -430,15 +430,15 @@ these runs is part of CI.
      - ``make coverage`` places each single open and short in XBSP of a copy (schematic, typical lot, 1.08 V,
        25 °C) and runs the tester's program, which reads the bootstrap check, the droop check and an ordinary
        held sample from one run.
-     - 98 listed faults (42 opens and 56 shorted terminal pairs, 71 distinct circuits): 68 caught (69.4 %), 34
-       by the bootstrap check, 8 by the droop check and 59 by the ordinary sample. 20 are missed, mostly body
-       opens and devices whose loss another makes up in track, and 10 stopped with "timestep too small" and count
+     - 98 listed faults (42 opens and 56 shorted terminal pairs, 71 distinct circuits): 72 caught (73.5 %), 34
+       by the bootstrap check, 8 by the droop check and 63 by the ordinary sample. 20 are missed, mostly body
+       opens and devices whose loss another makes up in track, and 6 stopped with "timestep too small" and count
        as not caught. "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports 87.9 % of 66. The
        healthy schematic part reads 18.54 mV here (margin 9.91 mV). The first 20 runs had two 0 H inductors at
-       the input pins in their bench copy, a working state that was taken back because it moved the extracted
-       healthy figure at slow_1p08V_85C by 0.17 mV. The healthy reference and short_vin_vout, the only fault of
-       those within 1 mV of a limit (ordinary error 5.019 mV), were run again without them and gave the same
-       figures.
+       the input pins in their bench copy, a working state that was taken back (design note 32). The healthy
+       reference, short_vin_vout (the only one of them within 1 mV of a limit) and the two of them that had
+       stopped were run again without them. The first two gave the same figures, short_gate_vss ran through and
+       is caught, and open_xms_source stopped again.
    * - 39
      - The switch's gate_drive row fails near 0.93 of the capacitor and sizes nothing that a check can see.
      - None.

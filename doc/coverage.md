@@ -33,6 +33,7 @@ Every figure in this file comes from a run in the table below, on the schematic.
 | 1 | `python3 benches/coverage.py --cores 3` | aac2131 | 3 | 72 | 337 | 114 | 2026-12-26T13:17:41+00:00 |
 | 2 | `python3 benches/coverage.py --only short_gate_vdd --cores 1` | d737165 | 1 | 1 | 4 | 4 | 2026-12-26T15:12:13+00:00 |
 | 3 | `python3 benches/coverage.py --only healthy --only short_vin_vout --cores 2` | d737165 | 2 | 2 | 7 | 4 | 2026-12-26T15:18:17+00:00 |
+| 4 | `python3 benches/coverage.py --only open_xms_source --only short_gate_vss --cores 2` | 8d8b26c | 2 | 2 | 18 | 14 | 2026-12-26T15:50:17+00:00 |
 
 In run 1 the copy for short_gate_vdd could not be made, so the fault did not run there. The copy's build reported `FileNotFoundError: [Errno 2] No such file or directory: '/opt/pdk/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/ihp/rfnmos_code.py'` and `make[1]: *** [Makefile:40: build/gds/bootswitch.gds] Error 1`.
 
@@ -41,6 +42,8 @@ The copies of run 1 hold the working tree as it stood at the start, which differ
 The copies of run 2 hold the working tree as it stood at the start, which differed from its commit in README.md, benches/coverage.py, doc/datasheet.md, doc/design_review.rst and also held doc/coverage.md.
 
 The copies of run 3 hold the working tree as it stood at the start, which differed from its commit in README.md, benches/coverage.py, benches/coverage_reasons.toml, doc/datasheet.md, doc/design_review.rst and also held doc/coverage.md.
+
+The copies of run 4 hold the working tree as it stood at the start, which differed from its commit in README.md, doc/design_notes.md, doc/design_review.rst and also held no untracked file.
 
 ## 3. Healthy reference
 
@@ -65,13 +68,13 @@ Every fault is given in the table below, in the order of the runs. The figures a
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | open_xms_drain | XMS | XMS d | open | VIN | -11.444 | 17.006 | 0.0005 | -476.099 | -0.55 | ordinary | 1 |
 | open_xms_gate | XMS | XMS g | open | GATE | -11.802 | 16.648 | 0.0001 | -475.873 | -0.56 | ordinary | 1 |
-| open_xms_source | XMS | XMS s | open | VOUT |  |  |  |  |  | stopped at 30.5000 µs | 1 |
+| open_xms_source | XMS | XMS s | open | VOUT |  |  |  |  |  | stopped at 42.5000 µs | 4 |
 | open_xms_body | XMS | XMS b | open | VSS | 16.186 | 12.264 | 0.0035 | -1.942 | 115.53 | missed | 1 |
 | short_gate_vin | XMS, XMIN | XMS d–g, XMIN g–s | short | GATE–VIN | 101.472 | -73.022 | 0.0010 | -308.878 | 2.68 | bootstrap, ordinary | 1 |
 | short_vin_vout | XMS | XMS d–s | short | VIN–VOUT | 6.441 | 22.009 | 0.0285 | 5.019 | 137.68 | ordinary | 3 |
 | short_vin_vss | XMS, XMIN | XMS d–b, XMIN s–b | short | VIN–VSS | 5.146 | 23.304 | -0.0008 | -209.556 | -59.33 | ordinary | 1 |
 | short_gate_vout | XMS | XMS g–s | short | GATE–VOUT | 19.656 | 8.794 | -7.6641 | -479.019 | 3.56 | droop, ordinary | 1 |
-| short_gate_vss | XMS, XMIN, XMPF, XMPR | XMS g–b, XMIN g–b, XMPF g–b, XMPR d–b | short | GATE–VSS |  |  |  |  |  | stopped at 29.5000 µs | 1 |
+| short_gate_vss | XMS, XMIN, XMPF, XMPR | XMS g–b, XMIN g–b, XMPF g–b, XMPR d–b | short | GATE–VSS | -12.441 | 16.009 | 0.0003 | -477.012 | -0.56 | ordinary | 4 |
 | short_vout_vss | XMS | XMS s–b | short | VOUT–VSS | 12.972 | 15.478 | -1.1849 | -482.358 | -118.31 | droop, ordinary | 1 |
 | open_xcb_top | XCB | XCB top | open | TOP | 158.472 | -130.023 | 0.0017 | -259.783 | 2.30 | bootstrap, ordinary | 1 |
 | open_xcb_bottom | XCB | XCB bottom | open | BOT | 158.346 | -129.896 | 0.0017 | -259.791 | 2.30 | bootstrap, ordinary | 1 |
@@ -143,10 +146,10 @@ The totals are given in the table below, as listed faults (each terminal pair of
 |---|---|---|---|---|
 | Caught by the bootstrap check | 34 | 34.7 % | 21 | 29.6 % |
 | Caught by the droop check | 8 | 8.2 % | 4 | 5.6 % |
-| Caught by the ordinary sample | 59 | 60.2 % | 39 | 54.9 % |
-| Caught by any check | 68 | 69.4 % | 45 | 63.4 % |
+| Caught by the ordinary sample | 63 | 64.3 % | 40 | 56.3 % |
+| Caught by any check | 72 | 73.5 % | 46 | 64.8 % |
 | Missed | 20 | 20.4 % | 19 | 26.8 % |
-| Stopped (not caught) | 10 | 10.2 % | 7 | 9.9 % |
+| Stopped (not caught) | 6 | 6.1 % | 6 | 8.5 % |
 
 The same totals are split by kind in the table below, in distinct circuits.
 
@@ -154,12 +157,12 @@ The same totals are split by kind in the table below, in distinct circuits.
 |---|---|---|
 | Caught by the bootstrap check | 10 | 11 |
 | Caught by the droop check | 0 | 4 |
-| Caught by the ordinary sample | 16 | 23 |
-| Caught by any check | 20 | 25 |
+| Caught by the ordinary sample | 16 | 24 |
+| Caught by any check | 20 | 26 |
 | Missed | 16 | 3 |
-| Stopped (not caught) | 6 | 1 |
+| Stopped (not caught) | 6 | 0 |
 
-The three checks together catch 69.4 % of the 98 listed faults and 63.4 % of the 71 distinct circuits, against the 87.9 % of 66 catastrophic faults that "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports for its own scheme.
+The three checks together catch 73.5 % of the 98 listed faults and 64.8 % of the 71 distinct circuits, against the 87.9 % of 66 catastrophic faults that "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports for its own scheme.
 
 ## 6. Misses
 
@@ -193,12 +196,9 @@ Every run that stopped or printed no figure is given in the table below with its
 
 | Fault | Options | Outcome | Margin | Droop | Ordinary error | Log |
 |---|---|---|---|---|---|---|
-| open_xms_source | method=gear reltol=1e-3 | stopped at 30.5000 µs, CLK source rise at 30.500 µs |  |  |  | doAnalyses: TRAN:  Timestep too small; time = 3.05e-05, timestep = 1.25e-20: cause unrecorded. / tran simulation(s) aborted |
-| open_xms_source | method=trap | ran through, ordinary | 13.522 | 0.0002 | -478.481 |  |
-| open_xms_source | reltol=1e-4 | ran through, ordinary | 14.225 | 0.0002 | -478.409 |  |
-| short_gate_vss | method=gear reltol=1e-3 | stopped at 29.5000 µs, CLK source rise at 29.500 µs |  |  |  | doAnalyses: TRAN:  Timestep too small; time = 2.95e-05, timestep = 1.25e-20: trouble with node "pinp" / tran simulation(s) aborted |
-| short_gate_vss | method=trap | ran through, ordinary | 15.409 | 0.0002 | -477.008 |  |
-| short_gate_vss | reltol=1e-4 | ran through, ordinary | 15.924 | 0.0003 | -476.891 |  |
+| open_xms_source | method=gear reltol=1e-3 | stopped at 42.5000 µs, CLK source rise at 42.500 µs |  |  |  | doAnalyses: TRAN:  Timestep too small; time = 4.25e-05, timestep = 1.25e-20: trouble with node "vinp" / tran simulation(s) aborted |
+| open_xms_source | method=trap | ran through, ordinary | 13.713 | 0.0002 | -478.481 |  |
+| open_xms_source | reltol=1e-4 | ran through, ordinary | 14.228 | 0.0002 | -478.409 |  |
 | open_xmbot_gate | method=gear reltol=1e-3 | stopped at 23.5182 µs, 18.2 ns after the CLK source rise at 23.500 µs |  |  |  | doAnalyses: TRAN:  Timestep too small; time = 2.35182e-05, timestep = 1.25e-20: trouble with node "xclk.net1" / tran simulation(s) aborted |
 | open_xmbot_gate | method=trap | ran through, bootstrap, ordinary | -54.902 | 0.0030 | -14.856 |  |
 | open_xmbot_gate | reltol=1e-4 | ran through, bootstrap, ordinary | -54.273 | 0.0028 | -15.736 |  |

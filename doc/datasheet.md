@@ -239,9 +239,9 @@ slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C on the circuit of commit
 
 The single opens and shorts of the P-side switch that the test mode catches are counted by `make coverage`
 (doc/coverage.md), on the schematic at the typical lot, 1.08 V and 25 °C. Of the 98 listed faults (42 opens and 56
-shorted terminal pairs, 71 distinct circuits) the three checks catch 68 (69.4 %): the bootstrap check 34, the
-droop check 8 and the ordinary sample 59. Twenty are missed, most of them body opens and opens of a device
-whose loss another device makes up in track, and ten stopped with "timestep too small" and are counted as not
+shorted terminal pairs, 71 distinct circuits) the three checks catch 72 (73.5 %): the bootstrap check 34, the
+droop check 8 and the ordinary sample 63. Twenty are missed, most of them body opens and opens of a device
+whose loss another device makes up in track, and six stopped with "timestep too small" and are counted as not
 caught. "A BIST Scheme for Bootstrapped Switches" (Electronics, 2021) reports 87.9 % of 66 catastrophic
 faults.
 

@@ -600,9 +600,10 @@ read 26.85 mV at slow_1p08V_85C against 27.02 mV without them, and 28.24 mV agai
 at −40 °C, because the inductor branches take part in the step control. The bench was taken back within
 minutes, so every row of CI runs the bench of run J, and the package run is a copy with
 signoff/records/package.patch applied (2 nH at each pin). The lot records made in that state were run again.
-The first 20 coverage runs carried the two inductors as well; the healthy reference and short_vin_vout, the
+The first 20 coverage runs carried the two inductors as well. The healthy reference and short_vin_vout, the
 only one of them within 1 mV of a limit, were run again without them and gave the same figures (18.54 and
-5.019 mV).
+5.019 mV). Two of them had stopped. short_gate_vss, whose stop named the inductor's node, ran through without
+them and is caught by the ordinary sample, and open_xms_source stopped again, at 42.5 µs on a CLK rise.
 
 The stops met in the sweep and the coverage runs are given in the table below. Each was run again with
 reltol 1e-4 and with method trap in a copy of its own. No bench event was moved, because the bench files were
@@ -616,7 +617,7 @@ one, in faulted circuits, and they count as not caught.
 | sweep, both sides at 0.35, sfdr, slow_1p08V_m40C | 101.8 ns, VINP | supply ramp | 96.95 dB | 82.76 dB |
 | sweep, P side at 0.35, sfdr, slow_1p08V_m40C | 35.5 µs, TEST | CLK edge | 95.62 dB | 89.64 dB |
 | sweep, P side at 0.15, sfdr, fast lot at 1.08 V and −40 °C | 25 µs, VINP | CLK edge | 84.18 dB | 84.28 dB |
-| coverage, seven faulted circuits (doc/coverage.md, section 7) | 15.5 to 30.5 µs | CLK rise | five ran through | every one ran through |
+| coverage, six faulted circuits (doc/coverage.md, section 7) | 15.5 to 42.5 µs | CLK rise | four ran through | every one ran through |
 
 At −40 °C on the slow lot, method trap gave 6 to 15 dB less SFDR than gear at reltol 1e-4, whose figures lie
 between those of the neighbouring fractions under the rows' gear at reltol 1e-3. The rows keep gear. The cause of the difference under trap was not
