@@ -86,8 +86,8 @@ faults of agahold (an OTA tail at a quarter of its width, which moves the fitted
 that raises SELN in the period in which SELP falls, and both boost capacitors halved, which fails the
 bootstrap check at 1.08 V with errors of 31.18 and 30.03 mV against its 28.45 mV threshold) and the two faults
 of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip, which
-fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at fast_1p32V_85C (1.3660 V), on PMOS devices of
-the extracted switch XBSP in the test-mode run.
+fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at fast_1p32V_85C
+(1.3660 V), on PMOS devices of the extracted switch XBSP in the test-mode run.
 
 ## 2. Contents
 
@@ -169,7 +169,7 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit 8d8b26c (`git clone . /tmp/clean`, HOME a new empty folder)
+`time bash .ci/run` on a clean clone of commit 8d8b26c (`git clone . /tmp/ci2/clean`, HOME a new empty folder)
 exited 0 in 20.9 minutes with 126.4 CPU-minutes (user 125.5, system 0.9) on 8 cores. It ended SIGNOFF OPEN for
 agahold, with bootcheck_lots, nonoverlap and p0_length listed as open and its three faults caught, and SIGNOFF
 PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244 pytest cases passed. The
