@@ -62,7 +62,7 @@ given in section 5 of the datasheet.
 | Phase margin, common-mode loop (pm_cm) | 80.42 | 82.08 | 78.64 | 81.43 | ≥ 45 degrees | schematic, drawn blocks extracted |
 | Largest device voltage (stress) | 1.256 | 1.297 | 1.225 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
 | Power (power) | 0.156 | | | | ≤ 0.8 mW | schematic, drawn blocks extracted |
-| Bootstrap check margin, healthy part (bootcheck, bootcheck_tester) | 8.698 | 2.046 | 1.431 | 7.398 | ≥ 0 mV | schematic, drawn blocks extracted |
+| Bootstrap check margin, healthy part, 50 Ω sources (bootcheck, bootcheck_tester) | 8.698 | 2.046 | 1.431 | 7.398 | ≥ 0 mV | schematic, drawn blocks extracted |
 | Bootstrap check margin, healthy part of the typical and fast lots at 1.08 V, −40 / 85 °C (bootcheck_lots) | 0.307 / 1.542 | | | −1.014 / −0.662 | ≥ 0 mV, not met | schematic, drawn blocks extracted |
 | Offset sigma, 30 mismatch samples (offset) | 1.413 | | | | < 2 mV stretch | schematic, drawn blocks extracted |
 | Model against the transistors, rms (model) | 0.313 | | | | ≤ 1 mV | model and schematic |

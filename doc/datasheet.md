@@ -114,7 +114,7 @@ The main figures are given in the table below.
 | Phase margin, common-mode loop | Hold, every corner | 78.6 | 80.4 | 82.1 | ≥ 45 | degrees |
 | Largest device voltage | Tracking and hold, test mode at both input polarities, every corner | 1.225 | 1.256 | 1.366 | ≤ 1.37 | V |
 | Power | typ, 2 MS/s, bias included | | 0.156 | | ≤ 0.8 | mW |
-| Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner | 1.43 | 8.70 | 8.70 | ≥ 0 | mV |
+| Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner, 50 Ω sources | 1.43 | 8.70 | 8.70 | ≥ 0 | mV |
 | Bootstrap check margin, every lot at 1.08 V | Healthy part, typical and fast lots at −40 and 85 °C (`make lots`, commit a026660), not met | −1.01 | | 1.54 | ≥ 0 | mV |
 | Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.41 | | < 2 (stretch) | mV |
 
@@ -227,15 +227,16 @@ The halved part is tests/faults/weak_boost.patch.
 | Both boost capacitors halved | 32.40 | 29.90 | 31.18 | 30.03 | 32.94 | 31.52 |
 | P side alone at 0.15 of the area | 56.41 | 47.67 | 55.82 | 49.09 | 55.21 | 50.08 |
 
-The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, so it does not yet serve
-the test floor. It passes the healthy part of the typical and slow lots, with 0.31 mV to spare on the typical
-lot at −40 °C. It catches the P side at 0.15 on every lot by at least 19 mV, and the halved part on every lot.
-On the fast lot at −40 °C, where the healthy margin is least, the ends of the source tolerance give 26.92 and
-31.89 mV for the healthy part at 45 and 55 Ω, 30.52 and 35.35 mV for the halved part, and 52.60 and 57.94 mV
-for the P side at 0.15. With 2 nH in series at each input pin the healthy part there reads 25.80 mV, 3.7 mV
-below the figure without it. A check whose healthy figure does not move with the lot, the source or the
-package is not built yet. Eight fixed-seed mismatch samples of the healthy part read 25.15 to 27.27 mV at
-slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C on the circuit of commit f61557f.
+The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, so it does not yet serve the
+test floor. At 50 Ω it passes the healthy part of the typical and slow lots, with 0.31 mV to spare on the typical
+lot at −40 °C. None of these margins covers the ±5 Ω source tolerance of section 5.2. It catches the P side at
+0.15 on every lot by at least 19 mV, and the halved part on every lot. On the fast lot at −40 °C, where the
+healthy margin is least, the ends of the source tolerance give 26.92 and 31.89 mV for the healthy part at 45 and
+55 Ω, 30.52 and 35.35 mV for the halved part, and 52.60 and 57.94 mV for the P side at 0.15. With 2 nH in series
+at each input pin the healthy part there reads 25.80 mV, 3.7 mV below the figure without it. A check whose healthy
+figure does not move with the lot, the source or the package is not built yet. Eight fixed-seed mismatch samples
+of the healthy part read 25.15 to 27.27 mV at slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C on the
+circuit of commit f61557f.
 
 The single opens and shorts of the P-side switch that the test mode catches are counted by `make coverage`
 (doc/coverage.md), on the schematic at the typical lot, 1.08 V and 25 °C. Of the 98 listed faults (42 opens and 56
