@@ -33,7 +33,7 @@ XISH  VDD VSS SHORTF SHORTB gate_inv
 XSN   VDD VSS P1D0   SHORTB SELNB  gate_nand2
 XSEL  VDD VSS SELNB  SHORTB ENDP0  gate_nand2                $ no normal pulse in a short track
 XIEP  VDD VSS ENDP0  ENDP0B gate_inv wp=0.5u                 $ slow rise kicks the XP0 stack node less
-XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2 wn=0.5u        $ slow start of p0, shortens it most at slow
+XP0   VDD VSS P1I    ENDP0B P0IB   gate_nand2s wn=0.5u       $ slow start of p0, shortens it most at slow
 
 * ---- Short-track reset pulse ----------------------------------------------------
 * In a short track the boosted reset stays on for about 15 ns, so the boosted
@@ -75,11 +75,16 @@ XTOK  VDD VSS TRIP   TOK    gate_inv wn=1u wp=2u             $ drives XBE1 and X
 * ---- Phase drivers --------------------------------------------------------------
 * XBE1 is an inverter with a NAND input for the timer. Its P1EI devices are
 * those of the inverter before it, so ordinary tracks keep their p1e edges.
+* After a trip XBE1K holds BEM at VDD. The timer's reset raises TOK a few gate
+* delays after the CLK fall, and its edge lifted BEM 90 mV above VDD before
+* XBE1S conducted, so XBE1C first pulls BEM down at the CLK fall. It is off
+* in every track, so at the trip it adds only its drain to BEM.
 XBE1N P1EB   P1EI   BEM    VSS  sg13_lv_nmos w=2u l=0.13u    $ as the inverter before
 XBE1S BEM    TOK    VSS    VSS  sg13_lv_nmos w=4u l=0.13u    $ wide, so the stack hardly slows the rise of p1e
 XBE1P P1EB   P1EI   VDD    VDD  sg13_lv_pmos w=4u l=0.13u    $ as the inverter before
 XBE1T P1EB   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ the trip drops p1e here, slowly, so P1EI is not kicked above VDD
 XBE1K BEM    TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ stack node keeper
+XBE1C BEM    CLKB   VSS    VSS  sg13_lv_nmos w=1u l=0.13u    $ outpulls XBE1K, BEM waits near 0.2 V for TOK
 XBE2  VDD VSS P1EB   P1E    gate_inv wn=6u wp=12u            $ sharp sampling edge into 50 fF
 * P1 rises slowly, and P1B falls only once P1 is high. XMBOT and XMOFF of the
 * bootstrapped switch then hold the bottom plate and the switch gate while PGATE
@@ -111,6 +116,7 @@ XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
 XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
 XKSP  SP     VSS cap_cmim w=4u l=4u                          $ the P0SIB edge lifted SP 57 mV above VDD
+XKAR  ARM    VSS cap_cmim w=4u l=4u                          $ the ARMB edge lifted ARM 70 mV above VDD at 1.32 V, -40 C
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core

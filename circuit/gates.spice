@@ -19,6 +19,20 @@ XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMK  MID B VDD VDD sg13_lv_pmos w=1u l=0.13u        $ stack node keeper, holds it within 50 mV at fast
 .ends gate_nand2
 
+* ---- Two-input NAND with a stack-node load --------------------------------------
+* Where B rises fast while A is low, the keeper lets go while the gate-drain
+* capacitance of XMNB and XMK lifts MID, before XMNB conducts. At 1.32 V and
+* -40 C this put 1.40 V across XMNB on the slow lot. The cap_cmim on MID divides
+* the kick; it loads Y only through XMNA.
+.subckt gate_nand2s VDD VSS A B Y wn=1u wp=1u
+XMNA Y   A MID VSS sg13_lv_nmos w={wn} l=0.13u     $ as gate_nand2
+XMNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMPA Y   A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMK  MID B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XKM  MID VSS cap_cmim w=4u l=4u                    $ 24 fF, holds the kick to about 20 mV
+.ends gate_nand2s
+
 * ---- Two-input NOR --------------------------------------------------------------
 * XMK holds the stack node at VSS while A is high, for the same reason as in the
 * NAND, mirrored.

@@ -9,9 +9,9 @@ XFSP  VSS SELP SELPF gate_filter
 XFSN  VSS SELN SELNF gate_filter
 
 * ---- Select decode --------------------------------------------------------------
-XNP   VDD VSS SELPF P2    ENPB gate_nand2                    $ OUTP on the bus in hold only
+XNP   VDD VSS SELPF P2    ENPB gate_nand2s                   $ OUTP on the bus in hold only; P2 rises fast
 XIP   VDD VSS ENPB  ENP   gate_inv
-XNN   VDD VSS SELNF P2    ENNB gate_nand2                    $ P2 on the lower device, kicks ENNB less
+XNN   VDD VSS SELNF P2    ENNB gate_nand2s                   $ P2 on the lower device, kicks ENNB less
 XIN   VDD VSS ENNB  ENN   gate_inv
 XNT   VDD VSS SELPF SELNF TIE  gate_nor2                     $ neither output selected
 

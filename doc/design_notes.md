@@ -626,3 +626,56 @@ looked into.
 In the first coverage run three copies were drawn at once, and in one of them KLayout could not load a kit
 PCell module, as the kit's PCells must be placed one at a time. The coverage script now makes its copies one
 at a time.
+
+## 33. Device stress at 1.32 V and −40 °C
+
+The supply and temperature ranges allow 1.32 V at −40 °C on every lot, but the locked corners hold 1.32 V at
+85 °C only, and the stress bench had not been run there. `signoff sim` of stress on commit 6b3d40a (schematic
+logic, extracted switch and hold capacitors) at 1.32 V and −40 °C gave 1.3758 V on the fast lot, 1.3928 V on
+the typical lot and 1.4097 V on the slow lot, each the Vds of XBE1S in the clock generator in the test-mode
+run. The limit is 1.37 V. A copy of the test-mode deck that wrote its waveforms, and a copy of clockgen_phases
+with the test multiplexer added (max step 20 ps), showed two kinds of stack-node kick.
+
+- After a trip XBE1K holds the stack node BEM of the p1e driver at VDD. At the CLK fall that ends the short
+  track the timer's reset raises TOK by 0.45 V in 40 ps, and the gate-drain capacitance of XBE1S and XBE1K
+  lifted BEM 90 mV above VDD before XBE1S conducted. A slow NMOS at −40 °C conducts latest, so the slow lot
+  was worst.
+- In a NAND whose lower input B rises fast while A is low, the keeper lets go while the same coupling lifts
+  MID: XP0 on ENDP0B (1.400 V on the slow lot), XNP and XNN of the test multiplexer on P2 (1.386 V), XTRE on
+  TOK (1.389 V). ARM, a NAND output, was kicked 70 mV above VDD by the ARMB edge.
+
+The cause sits on the trip path, whose timing is the bootstrap check's window, so each candidate fix was
+judged by its kick and by short_window_ns of that copy. A 24 fF cap_cmim on BEM lengthened the window by
+37 ps, a 0.5 µm PMOS in XTOK shortened it by 54 ps, and a 3 µm keeper XBE1K shortened it by 33 ps, all at the
+slow lot at 1.32 V. The healthy error decays from about 118 mV at the window's start to 27 mV in about 1.8 ns,
+so an estimated 0.02 mV a picosecond, and each of these would have moved every bootstrap figure by 0.7 to 1.2 mV.
+None was kept. The fix adopted leaves the trip path alone:
+
+- XBE1C, a 1 µm NMOS on CLKB, pulls BEM down at the CLK fall, before the reset raises TOK. It is off in every
+  track, so the trip sees only its drain.
+- gate_nand2s is gate_nand2 with 24 fF on MID, used for XP0, XNP and XNN, and ARM carries a 24 fF edge-rate
+  load as the other lightly loaded nodes do.
+
+With gate_nand2s in XTRE as well, the XTRE kick was gone, but the changed TREB edge at the trip lifted P1EI's
+kick on the fast lot from 1.3664 to 1.3717 V (P1EI falls on the TREB rise), so XTRE keeps gate_nand2. A gate_nand2s in XARB took its stack
+node down and lifted ARMB to 1.392 V on the slow lot at 1.32 V; the load on ARM alone held both.
+
+The figures after the change are given below (`signoff sim` of one bench on the working tree of commit
+c4216c4 with the change; stress with the extracted switch and hold capacitors, clockgen_phases on the
+schematic clock generator alone).
+
+| Run | Before | After |
+|---|---|---|
+| stress, fast lot, 1.32 V, −40 °C | 1.3758 V, XBE1S | 1.3664 V, XNE (P1EI) |
+| stress, typical lot, 1.32 V, −40 °C | 1.3928 V, XBE1S | 1.3819 V, XMPU of XBSR |
+| stress, slow lot, 1.32 V, −40 °C | 1.4097 V, XBE1S | 1.3996 V, XMPU of XBSR |
+| stress, the four locked corners | 1.256, 1.297, 1.225, 1.366 V | 1.2529, 1.2969, 1.2256, 1.3660 V |
+| clockgen_phases, nonoverlap at slow_1p08V_m40C | 2.2536 ns | 2.2550 ns |
+| clockgen_phases, p0_length at slow_1p08V_m40C | 3.5220 ns | 3.5174 ns |
+
+The fast lot now meets the limit with 3.6 mV to spare. The typical and slow lots still miss it and stand in
+signoff/pending as stress_cold. Their largest figure is XMPU of the extracted plate-reset switch XBSR. At the
+start of the boosted reset its bottom plate is kicked 68 mV below VSS, and PGATE follows it; the input
+switches' XMPU read 1.38 V on the slow lot in the normal-mode runs. On the slow lot XTRE's stack node, left as
+said above, reads 1.382 V, XBS2's stack node is kicked 61 mV below VSS (1.381 V across its keeper), and P1EI
+is kicked to 1.372 V. The switch is a drawn block, and none of these was changed here.
