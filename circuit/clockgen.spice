@@ -116,7 +116,7 @@ XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
 XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
 XKSP  SP     VSS cap_cmim w=4u l=4u                          $ the P0SIB edge lifted SP 57 mV above VDD
-XKAR  ARM    VSS cap_cmim w=4u l=4u                          $ the ARMB edge lifted ARM 70 mV above VDD at 1.32 V, -40 C
+XKAR  ARM    VSS cap_cmim w=3u l=3u                          $ 13.5 fF; the ARMB edge lifted ARM 70 mV above VDD at 1.32 V, -40 C
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core

@@ -525,3 +525,19 @@ the other two instances keep the extracted switch.
      -
      - 27.02
      -
+
+6. Device stress at 1.32 V and −40 °C
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Case
+     - Fix
+     - Run after
+   * - 41
+     - Not run at 1.32 V, −40 °C: XBE1S up to 1.4097 V (slow lot).
+     - XBE1C clears BEM at the CLK fall; cap_cmim on three NAND stack nodes and ARM.
+     - Fast lot 1.3664 V; typical and slow open (note 33).

@@ -208,35 +208,38 @@ The droop check screens a leaking switch or hold plate. A copy with a 1 nA curre
 a tester droop of 1.11 mV at fast_1p32V_85C (`signoff sim` of the droop bench on the schematic at commit
 a87adae), against 0.0047 mV for the healthy part.
 
-The bootstrap check is meant to screen a failing boost circuit. The defect that the converter feels was found
-by sweeping the boost capacitor's area against the held-sample error, SFDR, settling and droop at 1.08 V
-(`make boostsweep`, doc/boostsweep.md, with the changed switch cells from the schematic). With both sides
-weakened together no row fails until the capacitor is open. With the P side alone, SFDR fails at 0.08 of the
-area (61.77 dB on the slow lot and 65.75 dB on the typical lot at −40 °C), because the two sides then distort
-unlike each other. The defect that the check must catch, one step above, is therefore the P side alone at 0.15
-of the area. A part with both boost capacitors halved meets every one of those rows (SFDR 76.43 dB at
-slow_1p08V_85C against 76.45 dB at full size).
+The bootstrap check is meant to screen a failing boost circuit. The sweep and the coverage count below ran on the
+circuit before the stack-node change of design note 33 and were not run again. The defect that the converter feels
+was found by sweeping the boost capacitor's area against the held-sample error, SFDR, settling and droop at 1.08 V
+(`make boostsweep`, doc/boostsweep.md, with the changed switch cells from the schematic). With both sides weakened
+together no row fails until the capacitor is open. With the P side alone, SFDR fails at 0.08 of the area (61.77 dB
+on the slow lot and 65.75 dB on the typical lot at −40 °C), because the two sides then distort unlike each other.
+The defect that the check must catch, one step above, is therefore the P side alone at 0.15 of the area. A part
+with both boost capacitors halved meets every one of those rows (SFDR 76.43 dB at slow_1p08V_85C against 76.45 dB
+at full size).
 
-The bootstrap errors on every lot at 1.08 V are given in mV in the table below, from `make lots` on commit
-a026660 (extracted switch, except the changed XBSP cell of the P side at 0.15, which is from the schematic).
-The halved part is tests/faults/weak_boost.patch.
+The bootstrap errors on every lot at 1.08 V are given in mV in the table below, from the three lot runs of
+`make lots` (signoff/records/bootcheck_lots.toml on the project and on its two copies) on commit 47849ab
+(extracted switch, except the changed XBSP cell of the P side at 0.15, which is from the schematic). The halved
+part is tests/faults/weak_boost.patch.
 
 | Part | typical, −40 °C | typical, 85 °C | slow, −40 °C | slow, 85 °C | fast, −40 °C | fast, 85 °C |
 |---|---|---|---|---|---|---|
-| Healthy | 28.14 | 26.91 | 26.40 | 27.02 | 29.46 | 29.11 |
-| Both boost capacitors halved | 32.40 | 29.90 | 31.18 | 30.03 | 32.94 | 31.52 |
-| P side alone at 0.15 of the area | 56.41 | 47.67 | 55.82 | 49.09 | 55.21 | 50.08 |
+| Healthy | 28.03 | 26.87 | 26.35 | 26.79 | 29.33 | 29.05 |
+| Both boost capacitors halved | 32.25 | 29.95 | 30.97 | 29.83 | 32.80 | 31.46 |
+| P side alone at 0.15 of the area | 56.41 | 47.52 | 55.67 | 48.91 | 55.05 | 49.94 |
 
 The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, so it does not yet serve the
-test floor. At 50 Ω it passes the healthy part of the typical and slow lots, with 0.31 mV to spare on the typical
+test floor. At 50 Ω it passes the healthy part of the typical and slow lots, with 0.42 mV to spare on the typical
 lot at −40 °C. None of these margins covers the ±5 Ω source tolerance of section 5.2. It catches the P side at
 0.15 on every lot by at least 19 mV, and the halved part on every lot. On the fast lot at −40 °C, where the
-healthy margin is least, the ends of the source tolerance give 26.92 and 31.89 mV for the healthy part at 45 and
-55 Ω, 30.52 and 35.35 mV for the halved part, and 52.60 and 57.94 mV for the P side at 0.15. With 2 nH in series
-at each input pin the healthy part there reads 25.80 mV, 3.7 mV below the figure without it. A check whose healthy
-figure does not move with the lot, the source or the package is not built yet. Eight fixed-seed mismatch samples
-of the healthy part read 25.15 to 27.27 mV at slow_1p08V_m40C and 25.52 to 27.51 mV at slow_1p08V_85C on the
-circuit of commit f61557f.
+healthy margin is least, the ends of the source tolerance give 26.90 and 31.78 mV for the healthy part at 45 and
+55 Ω, 30.42 and 35.17 mV for the halved part, and 52.34 and 57.75 mV for the P side at 0.15 (same runs). With 2 nH
+in series at each input pin the healthy part there read 25.80 mV, 3.7 mV below the figure without it, on commit
+a026660, before the stack-node change of design note 33 moved the healthy figures by 0.04 to 0.23 mV. A check
+whose healthy figure does not move with the lot, the source or the package is not built yet. Eight fixed-seed
+mismatch samples of the healthy part read 25.15 to 27.27 mV at slow_1p08V_m40C and 25.52 to 27.51 mV at
+slow_1p08V_85C on the circuit of commit f61557f.
 
 The single opens and shorts of the P-side switch that the test mode catches are counted by `make coverage`
 (doc/coverage.md), on the schematic at the typical lot, 1.08 V and 25 °C. Of the 98 listed faults (42 opens and 56

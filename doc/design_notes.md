@@ -653,12 +653,20 @@ None was kept. The fix adopted leaves the trip path alone:
 
 - XBE1C, a 1 µm NMOS on CLKB, pulls BEM down at the CLK fall, before the reset raises TOK. It is off in every
   track, so the trip sees only its drain.
-- gate_nand2s is gate_nand2 with 24 fF on MID, used for XP0, XNP and XNN, and ARM carries a 24 fF edge-rate
+- gate_nand2s is gate_nand2 with 24 fF on MID, used for XP0, XNP and XNN, and ARM carries a 13.5 fF edge-rate
   load as the other lightly loaded nodes do.
 
 With gate_nand2s in XTRE as well, the XTRE kick was gone, but the changed TREB edge at the trip lifted P1EI's
 kick on the fast lot from 1.3664 to 1.3717 V (P1EI falls on the TREB rise), so XTRE keeps gate_nand2. A gate_nand2s in XARB took its stack
 node down and lifted ARMB to 1.392 V on the slow lot at 1.32 V; the load on ARM alone held both.
+
+With 24 fF on ARM, the clean-clone CI run on commit 47849ab stopped in the model bench's hold run at
+slow_1p08V_m40C with "timestep too small" at 4.02294 µs, naming the bench clock buffer's node xclk.net1, and
+the fault ota_tail_quarter then could not be judged. The instant is 22.9 ns into the short track, where the
+end of the boosted reset raises ARM; the bench's last CLK rise was at 4.0 µs and its next event is at 4.25 µs,
+so no bench event coincides. A copy of that deck ran through with reltol 1e-4, with method trap, with 13.5 fF
+or 37.5 fF on ARM and with no load on ARM, and stopped again with 24 fF. ARM now carries 13.5 fF, and the runs
+below are of that circuit.
 
 The figures after the change are given below (`signoff sim` of one bench on the working tree of commit
 c4216c4 with the change; stress with the extracted switch and hold capacitors, clockgen_phases on the
