@@ -31,17 +31,17 @@ real-number model and the drawn blocks.
 
 ## 1. Results
 
-Every figure in this section comes from run J, `signoff run --release` of signoff/agahold.toml on commit
-aae9450 and of signoff/bootswitch.toml and signoff/holdcap.toml on commit 02246bf, whose circuits are those of
-run I (commit fd37f2e); every figure of run I came out the same. In the rows of agahold the bootstrapped switches and the
-hold capacitors are simulated from their extracted layouts and every other block from the schematic with its
-estimated wire loads (schematic, drawn blocks extracted). The clock phase rows simulate the schematic clock
-generator alone, the model rows come from the real-number model against the transistors, and the rows of
-bootswitch and holdcap simulate each drawn block alone from its extraction. The corners are typ_1p20V_25C,
-slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and fast_1p32V_85C (bcs passives), and the mismatch rows
-use fixed-seed samples at the corner named. The row bootcheck_lots came after run J. It runs bootcheck on the
-typical and fast corners' process and passives at the tester's 1.08 V, at −40 and 85 °C, and its figures come
-from `make lots` on commit a026660.
+Every figure of agahold in this section comes from run K, the clean-clone CI run of commit 7350de3 (section 5),
+whose `signoff run signoff/agahold.toml` is the one that CI makes, without `--release`. The figures of bootswitch and
+holdcap come from run J, `signoff run --release` of their configurations on commit 02246bf; neither block has
+changed since. In the rows of agahold the bootstrapped switches and the hold capacitors are simulated from their
+extracted layouts and every other block from the schematic with its estimated wire loads (schematic, drawn blocks
+extracted). The clock phase rows simulate the schematic clock generator alone, the model rows come from the
+real-number model against the transistors, and the rows of bootswitch and holdcap simulate each drawn block alone
+from its extraction. The corners are typ_1p20V_25C, slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and
+fast_1p32V_85C (bcs passives), and the mismatch rows use fixed-seed samples at the corner named. The row
+bootcheck_lots runs bootcheck on the typical and fast corners' process and passives at the tester's 1.08 V, at −40
+and 85 °C, and the row stress_cold runs stress on the process and passives of all three lots at 1.32 V and −40 °C.
 
 The rows of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml are given in the table
 below with their figure at each corner and their limit. The bootstrap errors behind the check margins are
@@ -49,45 +49,47 @@ given in section 5 of the datasheet.
 
 | Row | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Limit | Source |
 |---|---|---|---|---|---|---|
-| Held-sample error (function, function_typ) | 1.971 | 1.923 | 2.998 | 2.628 | ≤ 5 mV | schematic, drawn blocks extracted |
-| Held-sample error after power-up (startup) | 1.961 | 1.922 | 2.998 | 2.592 | ≤ 5 mV | schematic, drawn blocks extracted |
-| SFDR (sfdr, sfdr_stretch) | 94.61 | 94.70 | 76.39 | 89.95 | ≥ 66 dB, ≥ 74 dB stretch | schematic, drawn blocks extracted |
-| SFDR, 8 mismatch samples (sfdr_mismatch) | 93.55 to 94.54 | | | | ≥ 66 dB | schematic, drawn blocks extracted |
+| Held-sample error (function, function_typ) | 1.987 | 1.911 | 2.999 | 2.634 | ≤ 5 mV | schematic, drawn blocks extracted |
+| Held-sample error after power-up (startup) | 1.978 | 1.910 | 2.999 | 2.598 | ≤ 5 mV | schematic, drawn blocks extracted |
+| SFDR (sfdr, sfdr_stretch) | 94.42 | 94.78 | 76.23 | 89.44 | ≥ 66 dB, ≥ 74 dB stretch | schematic, drawn blocks extracted |
+| SFDR, 8 mismatch samples (sfdr_mismatch) | 92.73 to 95.66 | | | | ≥ 66 dB | schematic, drawn blocks extracted |
 | Output noise, .noise plus kT/C estimate (noise) | 131.7 | | | | ≤ 150 µV | schematic, drawn blocks extracted |
 | Settling error at 200 ns (settling) | | 0.0021 | 0.0063 | | ≤ 0.25 mV | schematic, drawn blocks extracted |
-| Droop, 2 µs test-mode hold (droop) | | | | 0.0043 | ≤ 1 mV | schematic, drawn blocks extracted |
-| Droop, 8 mismatch samples (droop_mismatch) | | | | 0.0036 to 0.0054 | ≤ 1 mV | schematic, drawn blocks extracted |
+| Droop, 2 µs test-mode hold (droop) | | | | 0.0044 | ≤ 1 mV | schematic, drawn blocks extracted |
+| Droop, 8 mismatch samples (droop_mismatch) | | | | 0.0043 to 0.0078 | ≤ 1 mV | schematic, drawn blocks extracted |
 | Phase margin, next-stage load (pm_load) | 91.80 | 77.89 | 97.82 | 88.70 | ≥ 60 degrees | schematic, drawn blocks extracted |
 | Phase margin, test pad (pm_pad) | 105.3 | 91.05 | 110.6 | 102.0 | ≥ 45 degrees | schematic, drawn blocks extracted |
 | Phase margin, common-mode loop (pm_cm) | 80.42 | 82.08 | 78.64 | 81.43 | ≥ 45 degrees | schematic, drawn blocks extracted |
-| Largest device voltage (stress) | 1.256 | 1.297 | 1.225 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
+| Largest device voltage (stress) | 1.253 | 1.297 | 1.226 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
+| Largest device voltage, each corner's lot at 1.32 V and −40 °C (stress_cold) | 1.381 | 1.400 | | 1.368 | ≤ 1.37 V, not met on the typical and slow lots | schematic, drawn blocks extracted |
 | Power (power) | 0.156 | | | | ≤ 0.8 mW | schematic, drawn blocks extracted |
-| Bootstrap check margin, healthy part, 50 Ω sources (bootcheck, bootcheck_tester) | 8.698 | 2.046 | 1.431 | 7.398 | ≥ 0 mV | schematic, drawn blocks extracted |
-| Bootstrap check margin, healthy part of the typical and fast lots at 1.08 V, −40 / 85 °C (bootcheck_lots) | 0.307 / 1.542 | | | −1.014 / −0.662 | ≥ 0 mV, not met | schematic, drawn blocks extracted |
-| Offset sigma, 30 mismatch samples (offset) | 1.413 | | | | < 2 mV stretch | schematic, drawn blocks extracted |
-| Model against the transistors, rms (model) | 0.313 | | | | ≤ 1 mV | model and schematic |
+| Bootstrap check margin, healthy part, 50 Ω sources (bootcheck, bootcheck_tester) | 8.944 | 2.120 | 1.728 | 7.445 | ≥ 0 mV | schematic, drawn blocks extracted |
+| Bootstrap check margin, healthy part of the typical and fast lots at 1.08 V, −40 / 85 °C (bootcheck_lots) | 0.498 / 1.636 | | | −0.873 / −0.583 | ≥ 0 mV, not met | schematic, drawn blocks extracted |
+| Offset sigma, 30 mismatch samples (offset) | 1.632 | | | | < 2 mV stretch | schematic, drawn blocks extracted |
+| Model against the transistors, rms (model) | 0.306 | | | | ≤ 1 mV | model and schematic |
 | Fitted on-resistance (model_ron) | 85.69 | 118.1 | 126.5 | 80.31 | ≤ 150 Ω | model fit |
-| Fitted closed-loop time constant (model_tau) | | 13.19 | 14.24 | | ≤ 15 ns | model fit |
-| Fall of p1e ahead of p1 (p1e_lead) | 0.677 | 0.870 | 0.843 | 0.543 | 0.5 to 1 ns | schematic clock generator |
-| Rise of p2 after the fall of p1 (nonoverlap) | 1.409 | 2.254 | 2.093 | 1.024 | 1 to 2 ns, out of reach | schematic clock generator |
-| Rise of p1e after the fall of p2 (p1e_after_p2) | 1.400 | 2.400 | 2.238 | 0.980 | ≥ 0 ns | schematic clock generator |
-| Rise of p1 after the fall of p2 (p1_after_p2) | 1.929 | 3.319 | 3.165 | 1.313 | ≥ 0 ns | schematic clock generator |
-| Plate reset p0 (p0_length) | 2.538 | 3.522 | 3.392 | 2.035 | 2 to 3 ns, out of reach | schematic clock generator |
-| Short track window (short_window) | 1.330 | 1.748 | 1.847 | 1.098 | 0.5 to 2 ns | schematic clock generator |
+| Fitted closed-loop time constant (model_tau) | | 13.18 | 14.24 | | ≤ 15 ns | model fit |
+| Fall of p1e ahead of p1 (p1e_lead) | 0.680 | 0.875 | 0.843 | 0.543 | 0.5 to 1 ns | schematic clock generator |
+| Rise of p2 after the fall of p1 (nonoverlap) | 1.402 | 2.255 | 2.094 | 1.019 | 1 to 2 ns, out of reach | schematic clock generator |
+| Rise of p1e after the fall of p2 (p1e_after_p2) | 1.400 | 2.401 | 2.230 | 0.983 | ≥ 0 ns | schematic clock generator |
+| Rise of p1 after the fall of p2 (p1_after_p2) | 1.931 | 3.316 | 3.152 | 1.316 | ≥ 0 ns | schematic clock generator |
+| Plate reset p0 (p0_length) | 2.582 | 3.517 | 3.416 | 2.059 | 2 to 3 ns, out of reach | schematic clock generator |
+| Short track window (short_window) | 1.331 | 1.778 | 1.852 | 1.084 | 0.5 to 2 ns | schematic clock generator |
 | Switch on-resistance (bootswitch: ron) | 86.98 | 120.5 | 128.5 | 80.91 | ≤ 150 Ω | extracted switch |
 | Boosted gate drive over VDD (bootswitch: gate_drive) | 0.910 | 0.916 | 0.916 | 0.887 | ≥ 0.88 | extracted switch |
 | Device voltage of the switch as plate reset (bootswitch: reset_stress) | 1.239 | 1.116 | 1.112 | 1.365 | ≤ 1.37 V | extracted switch |
 | P over N hold capacitance (holdcap: ratio) | 1.000 | 1.000 | 1.000 | 1.000 | 0.999 to 1.001 | extracted array |
 
-The sequencer's bench, reset test and flow give 0 failures, 0 unknown outputs, 19.06 ns of setup slack, 0.154
-ns of hold slack and 0 routing violations. The rule margins of the drawn blocks are 12.91 µm (LU.b), at least
-2.0 µm (Metal1) and 0.36 µm (Metal2 to 5) in bootswitch, and 1.40 µm (Metal2 to 5) in holdcap. The three planted
-faults of agahold (an OTA tail at a quarter of its width, which moves the fitted time constant, a sequencer
-that raises SELN in the period in which SELP falls, and both boost capacitors halved, which fails the
-bootstrap check at 1.08 V with errors of 31.18 and 30.03 mV against its 28.45 mV threshold) and the two faults
-of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip, which
-fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at fast_1p32V_85C
-(1.3660 V), on PMOS devices of the extracted switch XBSP in the test-mode run.
+The sequencer's bench, reset test and flow give 0 failures, 0 unknown outputs, 19.06 ns of setup slack, 0.154 ns
+of hold slack and 0 routing violations. The rule margins of the drawn blocks are 12.91 µm (LU.b), at least 2.0 µm
+(Metal1) and 0.36 µm (Metal2 to 5) in bootswitch, and 1.40 µm (Metal2 to 5) in holdcap. The three planted faults
+of agahold (an OTA tail at a quarter of its width, which moves the fitted time constant, a sequencer that raises
+SELN in the period in which SELP falls, and both boost capacitors halved, which fails the bootstrap check at 1.08
+V with errors of 30.96 and 29.74 mV against its 28.45 mV threshold in `make lots` on commit 7350de3) and the two
+faults of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip,
+which fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at
+fast_1p32V_85C (1.3660 V), on PMOS devices of the extracted switch XBSP in the test-mode run, and stress_cold 1.7
+mV on the fast lot at 1.32 V and −40 °C (1.3683 V, XTRN of the short-track timer).
 
 ## 2. Contents
 
@@ -145,19 +147,21 @@ holdcap. For agahold it ended SIGNOFF OPEN, so agahold is not signed off: 28 of 
 nonoverlap and p0_length stood open, recorded as out of reach with their three attempts each (doc/attempts).
 Its lock and faults checks passed, with all three faults caught. Since run J the row bootcheck_lots, the
 design-slip fault of bootswitch and the records outside CI have been added, and no release run has been made
-since. CI runs `signoff run` without `--release`. On commit 8d8b26c it ended SIGNOFF OPEN for agahold, with 28
-of its 31 rows passed and bootcheck_lots open besides the two clock rows, and SIGNOFF PASS for bootswitch and
-holdcap.
+since. Since then the row stress_cold and the stack-node change of design note 33 have been added too. CI runs
+`signoff run` without `--release`. In run K, on commit 7350de3, it ended SIGNOFF OPEN for agahold, with 28 of
+its 32 rows passed, stress_cold and bootcheck_lots open besides the two clock rows, and all three faults caught,
+and SIGNOFF PASS for bootswitch and holdcap.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
 | Item | Figure | Limit |
 |---|---|---|
-| nonoverlap | 2.254 ns at slow_1p08V_m40C, 2.093 ns at slow_1p08V_85C | 1 to 2 ns, out of reach |
-| p0_length | 3.522 ns at slow_1p08V_m40C, 3.392 ns at slow_1p08V_85C | 2 to 3 ns, out of reach |
+| nonoverlap | 2.255 ns at slow_1p08V_m40C, 2.094 ns at slow_1p08V_85C (run K) | 1 to 2 ns, out of reach |
+| p0_length | 3.517 ns at slow_1p08V_m40C, 3.416 ns at slow_1p08V_85C (run K) | 2 to 3 ns, out of reach |
+| stress_cold, the typical and slow lots at 1.32 V and −40 °C | 1.381 V and 1.400 V, on XMPU of the extracted plate-reset switch XBSR (run K) | ≤ 1.37 V |
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV (doc/crossings.md, commit 02246bf) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
-| bootcheck_lots, the healthy part of the fast lot at 1.08 V | margin −1.01 mV at −40 °C and −0.66 mV at 85 °C (`make lots` on commit a026660) | ≥ 0 mV |
+| bootcheck_lots, the healthy part of the fast lot at 1.08 V | margin −0.873 mV at −40 °C and −0.583 mV at 85 °C (run K) | ≥ 0 mV |
 
 The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed
 mismatch samples of the healthy part at each slow corner and of the weak part at slow_1p08V_85C, the healthy
@@ -169,34 +173,34 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-`time bash .ci/run` on a clean clone of commit 8d8b26c (`git clone . /tmp/ci2/clean`, HOME a new empty folder)
-exited 0 in 20.9 minutes with 126.4 CPU-minutes (user 125.5, system 0.9) on 8 cores. It ended SIGNOFF OPEN for
-agahold, with bootcheck_lots, nonoverlap and p0_length listed as open and its three faults caught, and SIGNOFF
-PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244 pytest cases passed. The
-commits after it change only documents and the coverage record, and its pytest cases passed again on the final
-commit. An earlier clean-clone run of this issue, on commit d737165, exited 0 with 131.3 CPU-minutes while other
-runs shared the machine. Runs on this machine have varied by about a fifth in CPU time, so the run stays within
-the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 65 to 80 minutes.
+Run K is `time bash .ci/run` on a clean clone of commit 7350de3 (`git clone . /tmp/ci4/clean`, HOME a new empty
+folder). It exited 0 in 22.6 minutes with 145.7 CPU-minutes (user 144.5, system 1.1) on 8 cores. It ended
+SIGNOFF OPEN for agahold, with nonoverlap, p0_length, stress_cold and bootcheck_lots listed as open and its three
+faults caught, and SIGNOFF PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244
+pytest cases passed. The commits after it change only documents and the plots, which doc/plots.py made from its
+run folders. The row stress_cold added three stress runs of about 3 CPU-minutes each since the run on commit
+8d8b26c (126.4 CPU-minutes). Runs on this machine have varied by about a fifth in CPU time, so the run stays
+within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 75 to 90 minutes.
 
-The time of each bench in that run is given below, summed over its runs, from the start of each deck or command
-to the end of its log, one thread a run.
+The time of each bench in run K is given below, summed over its runs, from the start of each deck or command to
+the end of its log, one thread a run.
 
 | Bench | Runs | CPU-minutes | Per run (s) |
 |---|---|---|---|
-| bootcheck | 8 | 34.6 | 259 |
-| sfdr | 12 | 21.9 | 109 |
-| droop | 9 | 16.5 | 110 |
-| stress | 4 | 11.0 | 165 |
-| offset | 30 | 6.3 | 13 |
-| model | 4 | 5.7 | 85 |
-| startup | 4 | 5.0 | 76 |
-| pm | 4 | 4.4 | 66 |
-| function | 4 | 3.4 | 51 |
-| power | 1 | 1.0 | 58 |
-| sequencer_flow | 1 | 1.0 | 58 |
-| clockgen_phases | 4 | 0.9 | 13 |
-| settling | 2 | 0.8 | 24 |
-| noise | 1 | 0.4 | 22 |
+| bootcheck | 8 | 36.3 | 272 |
+| sfdr | 12 | 25.6 | 128 |
+| stress | 7 | 21.5 | 184 |
+| droop | 9 | 18.1 | 121 |
+| model | 4 | 6.0 | 89 |
+| offset | 30 | 5.8 | 12 |
+| startup | 4 | 5.5 | 83 |
+| pm | 4 | 5.1 | 77 |
+| function | 4 | 3.5 | 53 |
+| sequencer_flow | 1 | 1.1 | 63 |
+| settling | 2 | 1.0 | 31 |
+| clockgen_phases | 4 | 1.0 | 15 |
+| power | 1 | 1.0 | 59 |
+| noise | 1 | 0.5 | 28 |
 | sequencer | 1 | under 0.1 | 2 |
 | sequencer_reset | 1 | under 0.1 | under 1 |
 | faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |

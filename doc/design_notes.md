@@ -668,22 +668,35 @@ so no bench event coincides. A copy of that deck ran through with reltol 1e-4, w
 or 37.5 fF on ARM and with no load on ARM, and stopped again with 24 fF. ARM now carries 13.5 fF, and the runs
 below are of that circuit.
 
-The figures after the change are given below (`signoff sim` of one bench on the working tree of commit
-c4216c4 with the change; stress with the extracted switch and hold capacitors, clockgen_phases on the
-schematic clock generator alone).
+The figures before the change are from `signoff sim` of one bench on commit 6b3d40a for the cold lots and from
+the clean-clone CI run on commit 8d8b26c otherwise; the figures after it are from run K, the clean-clone CI run
+of commit 7350de3 (stress with the extracted switch and hold capacitors, clockgen_phases on the schematic clock
+generator alone).
 
-| Run | Before | After |
+| Row | Before | After |
 |---|---|---|
-| stress, fast lot, 1.32 V, −40 °C | 1.3758 V, XBE1S | 1.3664 V, XNE (P1EI) |
-| stress, typical lot, 1.32 V, −40 °C | 1.3928 V, XBE1S | 1.3819 V, XMPU of XBSR |
-| stress, slow lot, 1.32 V, −40 °C | 1.4097 V, XBE1S | 1.3996 V, XMPU of XBSR |
-| stress, the four locked corners | 1.256, 1.297, 1.225, 1.366 V | 1.2529, 1.2969, 1.2256, 1.3660 V |
-| clockgen_phases, nonoverlap at slow_1p08V_m40C | 2.2536 ns | 2.2550 ns |
-| clockgen_phases, p0_length at slow_1p08V_m40C | 3.5220 ns | 3.5174 ns |
+| stress_cold, fast lot, 1.32 V, −40 °C | 1.3758 V, XBE1S | 1.3683 V, XTRN |
+| stress_cold, typical lot, 1.32 V, −40 °C | 1.3928 V, XBE1S | 1.3812 V, XMPU of XBSR |
+| stress_cold, slow lot, 1.32 V, −40 °C | 1.4097 V, XBE1S | 1.3996 V, XMPU of XBSR |
+| stress, the four locked corners | 1.256, 1.297, 1.225, 1.366 V | 1.253, 1.297, 1.226, 1.366 V |
+| nonoverlap at slow_1p08V_m40C | 2.254 ns | 2.255 ns |
+| p0_length at slow_1p08V_m40C and slow_1p08V_85C | 3.522 and 3.392 ns | 3.517 and 3.416 ns |
+| bootcheck, least margin (slow_1p08V_85C) | 1.431 mV | 1.728 mV |
+| bootcheck_lots, fast lot at −40 and 85 °C | −1.014 and −0.662 mV | −0.873 and −0.583 mV |
+| offset, sigma of 30 samples | 1.413 mV | 1.632 mV |
 
-The fast lot now meets the limit with 3.6 mV to spare. The typical and slow lots still miss it and stand in
+The fast lot now meets the limit with 1.7 mV to spare. The typical and slow lots still miss it and stand in
 signoff/pending as stress_cold. Their largest figure is XMPU of the extracted plate-reset switch XBSR. At the
 start of the boosted reset its bottom plate is kicked 68 mV below VSS, and PGATE follows it; the input
 switches' XMPU read 1.38 V on the slow lot in the normal-mode runs. On the slow lot XTRE's stack node, left as
-said above, reads 1.382 V, XBS2's stack node is kicked 61 mV below VSS (1.381 V across its keeper), and P1EI
-is kicked to 1.372 V. The switch is a drawn block, and none of these was changed here.
+said above, reads 1.378 V, XBS2's stack node is kicked below VSS (1.380 V across its keeper), and P1EI is
+kicked to 1.372 V. The switch is a drawn block, and none of these was changed here.
+
+The bootstrap window grew by a few picoseconds, through the drain of XBE1C on BEM and the loads on ARM and
+XP0, so every healthy bootstrap error fell by 0.07 to 0.30 mV (`make lots` on commit 7350de3 against commit
+a026660). Of the listed misses, nonoverlap grew by 1 ps at slow_1p08V_m40C and p0_length by 24 ps at
+slow_1p08V_85C, where it lies 0.416 ns beyond its range against 0.392 ns before; both stay within a tenth.
+The offset sigma of 30 fixed-seed samples rose from 1.413 to 1.632 mV, and
+the SFDR and droop mismatch samples moved too. The new devices of the clock generator take mismatch draws in
+the deck, so every sample drew other values; no run that holds the draws was made to confirm that this is the
+cause.
