@@ -540,4 +540,4 @@ the other two instances keep the extracted switch.
    * - 41
      - Not run at 1.32 V, −40 °C: XBE1S up to 1.4097 V (slow lot).
      - XBE1C clears BEM at the CLK fall; cap_cmim on three NAND stack nodes and ARM.
-     - Fast lot 1.3664 V; typical and slow open (note 33).
+     - Fast lot 1.3683 V; typical and slow open (note 33).

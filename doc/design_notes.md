@@ -657,7 +657,8 @@ None was kept. The fix adopted leaves the trip path alone:
   load as the other lightly loaded nodes do.
 
 With gate_nand2s in XTRE as well, the XTRE kick was gone, but the changed TREB edge at the trip lifted P1EI's
-kick on the fast lot from 1.3664 to 1.3717 V (P1EI falls on the TREB rise), so XTRE keeps gate_nand2. A gate_nand2s in XARB took its stack
+kick on the fast lot from 1.3664 to 1.3717 V (P1EI falls on the TREB rise; `signoff sim` of stress on the working
+tree with 24 fF on ARM), so XTRE keeps gate_nand2. A gate_nand2s in XARB took its stack
 node down and lifted ARMB to 1.392 V on the slow lot at 1.32 V; the load on ARM alone held both.
 
 With 24 fF on ARM, the clean-clone CI run on commit 47849ab stopped in the model bench's hold run at
