@@ -60,7 +60,7 @@ bootstrapped switch and the hold capacitor array are also drawn (section 8).
 
 ## 2. Pins
 
-The pins of the sampler are listed below. Digital inputs are VDD-domain levels from kit standard cells.
+The pins of the sampler are listed below. Digital inputs are VDD-domain levels from kit standard cells. CLK comes from a kit sg13g2_buf_4 whose input edges take 0.2 ns, as in every figure here. A faster drive lifts CLK further above VDD and is not covered by the device-voltage rows.
 
 | Pin | Direction | Description |
 |---|---|---|
