@@ -32,6 +32,9 @@ RUNS = (
     ("steps_leak_out", "stress_steps.spice",    4.5e-6),
     ("test_mode",      "stress_testmode.spice", 24.5e-6),
 )
+# The configuration solves at reltol 1e-3. The stack-node and timer kicks last
+# tens of picoseconds, and at 1e-3 the drain-source kick of XTRN read 6 to 7 mV
+# low, so every run here solves at --reltol (1e-4 in the configuration).
 STEP = "2n"
 MAXIMUM_STEP = "10n"
 SETTLED = 1e-6
@@ -217,10 +220,10 @@ def link_images(lines, folder):
     return [re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)', link, line) for line in lines]
 
 
-def deck(title, header, netlist, body, pairs, bus, stop):
+def deck(title, header, netlist, body, pairs, bus, stop, reltol):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"} | {bus} - {"0"})
     lines = [f"* stress: {title}", f'.include "{header}"', f'.include "{netlist}"', *body]
-    lines += [".control", "set num_threads=1"]
+    lines += [".control", "set num_threads=1", f"option reltol={reltol:g}"]
     lines += ["save " + " ".join(voltage(node) for node in nodes[start:start + SAVE_CHUNK])
               for start in range(0, len(nodes), SAVE_CHUNK)]
     lines += [f"tran {STEP} {stop:g} 0 {MAXIMUM_STEP}",
@@ -278,7 +281,20 @@ def readings(printed, log, count, stop):
 
 # ---- Bench -------------------------------------------------------------------
 
+def tolerance(arguments):
+    if arguments[:1] != ["--reltol"] or len(arguments) != 2:
+        raise BenchError(f"usage: stress.py --reltol VALUE, not '{' '.join(arguments)}'")
+    try:
+        value = float(arguments[1])
+    except ValueError:
+        raise BenchError(f"--reltol {arguments[1]} is not a number") from None
+    if not 1e-7 <= value <= 1e-2:
+        raise BenchError(f"--reltol {value:g} lies outside 1e-7 to 1e-2")
+    return value
+
+
 def main():
+    reltol = tolerance(sys.argv[1:])
     header = Path(environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     folder = Path(environment("SIGNOFF_DIR")).resolve()
@@ -301,7 +317,7 @@ def main():
                         if terminals[a] != terminals[b]})
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop)
+        text = deck(f"{run} at {corner}", header, netlist, body, pairs, ports["test"], stop, reltol)
         printed, log = simulate(folder, run, text)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -318,7 +334,7 @@ def main():
                     worst[(path, pair)] = (value, run, model)
                 if pair in RATED_PAIRS and value > highest[0]:
                     highest = (value, path, pair)
-        print(f"run {run}: {stop * 1e6:g} us, {len(found)} MOS, {len(pairs)} node pairs, ngspice cpu {seconds:.0f} s")
+        print(f"run {run}: {stop * 1e6:g} us, reltol {reltol:g}, {len(found)} MOS, {len(pairs)} node pairs, ngspice cpu {seconds:.0f} s")
         summary.append(f"run {run}: worst {highest[1]} {highest[2]} {highest[0]:.4f} V, "
                        f"TEST from {bus[1] * 1e3:.3f} mV to {bus[0] * 1e3:.3f} mV")
 
