@@ -126,9 +126,6 @@ XBS2  VDD VSS P0SI   P0S    P0SB   gate_nand2s wn=1u wp=4u
 XKTR  TR     VSS cap_cmim w=4u l=4u                          $ 24 fF
 XKTE  TREB   VSS cap_cmim w=4u l=4u
 XKCB  CLKB   VSS cap_cmim w=4u l=4u
-* The driving cell's own input edge lifts CLK above VDD, and XICK carried 1.377
-* V on the slow lot at 1.32 V and -40 C from the kit sg13g2_buf_4 of the benches.
-XKCK  CLK    VSS cap_cmim w=4u l=4u                          $ 24 fF, halves that lift
 XKD1  P1D    VSS cap_cmim w=4u l=4u
 XKD2  P2D    VSS cap_cmim w=4u l=4u
 XKDL  P1DL   VSS cap_cmim w=4u l=4u
