@@ -24,7 +24,7 @@ XTREB TREM   TOK    VSS    VSS  sg13_lv_nmos w=1u l=0.13u
 XTREP TREB   TR     VDD    VDD  sg13_lv_pmos w=1u l=0.13u
 XTREQ TREB   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u
 XTREK TREM   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ stack node keeper while TOK is low
-XTREC TREM   CLKB   VSS    VSS  sg13_lv_nmos w=1u l=0.13u    $ outpulls XTREK, TREM waits near 0.2 V for TOK
+XTREC TREM   CLKB   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u  $ pulls TREM down against XTREK from the CLK fall until TOK rises
 XTRI  VDD VSS TREB   TRE    gate_inv wn=1u wp=2u             $ p2 follows an early end of the track
 
 * ---- Non-overlap core -----------------------------------------------------------
