@@ -115,14 +115,8 @@ XKD2  P2D    VSS cap_cmim w=4u l=4u
 XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
 XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
-* XTRN's gate-drain overlap still lifted TRS 54 mV above VDD at the timer
-* start. ARMB falls as TDRV rises, so a coupling capacitor from ARMB gives the
-* opposite charge. A MOS of the same overlap cancelled it as well, but it
-* carried ARMB less the reset dip of TRS, 1.39 to 1.42 V.
-XKTC  ARMB   TRS    cap_cmim w=1.2u l=1.2u                   $ 2.3 fF, about the gate-drain overlap of XTRN
 XKSP  SP     VSS cap_cmim w=4u l=4u                          $ the P0SIB edge lifted SP 57 mV above VDD
 XKAR  ARM    VSS cap_cmim w=3u l=3u                          $ 13.5 fF; the ARMB edge lifted ARM 70 mV above VDD at 1.32 V, -40 C
-XKPB  P1B    VSS cap_cmim w=3u l=3u                          $ 13.5 fF; the P1 rise took P1B 27 mV below VSS, and XMOFF of XBSN carried 1.370 V
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core
