@@ -526,8 +526,8 @@ the other two instances keep the extracted switch.
      - 27.02
      -
 
-6. Device stress at 1.32 V and −40 °C
--------------------------------------
+6. Device stress at 1.32 V
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -540,4 +540,8 @@ the other two instances keep the extracted switch.
    * - 41
      - Not run at 1.32 V, −40 °C: XBE1S up to 1.4097 V (slow lot).
      - XBE1C clears BEM at the CLK fall; cap_cmim on three NAND stack nodes and ARM.
-     - Fast lot 1.3683 V; typical and slow open (note 33).
+     - Fast lot 1.3683 V at reltol 1e-3, 1.3744 V at 1e-4; typical and slow open (note 33).
+   * - 42
+     - Reltol 1e-4: 1.4002 V, XMPU of XBSR (slow lot, −40 °C); 1.3704 V at fast_1p32V_85C.
+     - Cascode XMPC, XKTC, XTREC, loads: met except slow lot, but benches stopped. XKTC and P1B load alone: pm failed.
+     - Both taken back; open (note 34).

@@ -32,8 +32,11 @@ real-number model and the drawn blocks.
 ## 1. Results
 
 Every figure of agahold in this section comes from run K, the clean-clone CI run of commit 7350de3 (section 5),
-whose `signoff run signoff/agahold.toml` is the one that CI makes, without `--release`. The figures of bootswitch and
-holdcap come from run J, `signoff run --release` of their configurations on commit 02246bf; neither block has
+whose `signoff run signoff/agahold.toml` is the one that CI makes, without `--release`, except the stress rows.
+The circuit of run K is the committed one: the mends of design note 34 were taken back. The stress bench now
+solves at reltol 1e-4, and its rows come from `signoff sim signoff/agahold.toml stress` at that tolerance on the
+committed circuit (commits 3ef105f and 992313a, design note 34). The figures of bootswitch and holdcap come from
+run J, `signoff run --release` of their configurations on commit 02246bf; neither block has
 changed since. In the rows of agahold the bootstrapped switches and the hold capacitors are simulated from their
 extracted layouts and every other block from the schematic with its estimated wire loads (schematic, drawn blocks
 extracted). The clock phase rows simulate the schematic clock generator alone, the model rows come from the
@@ -41,7 +44,9 @@ real-number model against the transistors, and the rows of bootswitch and holdca
 from its extraction. The corners are typ_1p20V_25C, slow_1p08V_m40C and slow_1p08V_85C (wcs passives) and
 fast_1p32V_85C (bcs passives), and the mismatch rows use fixed-seed samples at the corner named. The row
 bootcheck_lots runs bootcheck on the typical and fast corners' process and passives at the tester's 1.08 V, at −40
-and 85 °C, and the row stress_cold runs stress on the process and passives of all three lots at 1.32 V and −40 °C.
+and 85 °C. The row stress_cold runs stress on the process and passives of all three lots at 1.32 V and −40 °C, and
+stress_hot on the typical and slow lots at 1.32 V and 85 °C. Every other bench solves at the configuration's
+reltol 1e-3.
 
 The rows of signoff/agahold.toml, signoff/bootswitch.toml and signoff/holdcap.toml are given in the table
 below with their figure at each corner and their limit. The bootstrap errors behind the check margins are
@@ -60,8 +65,9 @@ given in section 5 of the datasheet.
 | Phase margin, next-stage load (pm_load) | 91.80 | 77.89 | 97.82 | 88.70 | ≥ 60 degrees | schematic, drawn blocks extracted |
 | Phase margin, test pad (pm_pad) | 105.3 | 91.05 | 110.6 | 102.0 | ≥ 45 degrees | schematic, drawn blocks extracted |
 | Phase margin, common-mode loop (pm_cm) | 80.42 | 82.08 | 78.64 | 81.43 | ≥ 45 degrees | schematic, drawn blocks extracted |
-| Largest device voltage (stress) | 1.253 | 1.297 | 1.226 | 1.366 | ≤ 1.37 V | schematic, drawn blocks extracted |
-| Largest device voltage, each corner's lot at 1.32 V and −40 °C (stress_cold) | 1.381 | 1.400 | | 1.368 | ≤ 1.37 V, not met on the typical and slow lots | schematic, drawn blocks extracted |
+| Largest device voltage, reltol 1e-4 (stress) | 1.2539 | 1.3056 | 1.2348 | 1.3704 | ≤ 1.37 V, not met | schematic, drawn blocks extracted |
+| Largest device voltage, each corner's lot at 1.32 V and −40 °C, reltol 1e-4 (stress_cold) | 1.3831 | 1.4002 | | 1.3744 | ≤ 1.37 V, not met | schematic, drawn blocks extracted |
+| Largest device voltage, typical and slow lots at 1.32 V and 85 °C, reltol 1e-4 (stress_hot) | 1.3674 | 1.3687 | | | ≤ 1.37 V | schematic, drawn blocks extracted |
 | Power (power) | 0.156 | | | | ≤ 0.8 mW | schematic, drawn blocks extracted |
 | Bootstrap check margin, healthy part, 50 Ω sources (bootcheck, bootcheck_tester) | 8.944 | 2.120 | 1.728 | 7.445 | ≥ 0 mV | schematic, drawn blocks extracted |
 | Bootstrap check margin, healthy part of the typical and fast lots at 1.08 V, −40 / 85 °C (bootcheck_lots) | 0.498 / 1.636 | | | −0.873 / −0.583 | ≥ 0 mV, not met | schematic, drawn blocks extracted |
@@ -87,9 +93,10 @@ of agahold (an OTA tail at a quarter of its width, which moves the fitted time c
 SELN in the period in which SELP falls, and both boost capacitors halved, which fails the bootstrap check at 1.08
 V with errors of 30.96 and 29.74 mV against its 28.45 mV threshold in `make lots` on commit 7350de3) and the two
 faults of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip,
-which fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row holds 4 mV of margin at
-fast_1p32V_85C (1.3660 V), on PMOS devices of the extracted switch XBSP in the test-mode run, and stress_cold 1.7
-mV on the fast lot at 1.32 V and −40 °C (1.3683 V, XTRN of the short-track timer).
+which fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row misses at fast_1p32V_85C with
+1.3704 V, on XTRN of the short-track timer, whose gate edge kicks TRS above VDD at the timer start. stress_cold
+misses on every lot at 1.32 V and −40 °C: 1.3831 V on the typical and 1.4002 V on the slow lot (XMPU of the
+extracted plate-reset switch XBSR), and 1.3744 V on the fast lot (XTRN).
 
 ## 2. Contents
 
@@ -150,7 +157,11 @@ design-slip fault of bootswitch and the records outside CI have been added, and 
 since. Since then the row stress_cold and the stack-node change of design note 33 have been added too. CI runs
 `signoff run` without `--release`. In run K, on commit 7350de3, it ended SIGNOFF OPEN for agahold, with 28 of
 its 32 rows passed, stress_cold and bootcheck_lots open besides the two clock rows, and all three faults caught,
-and SIGNOFF PASS for bootswitch and holdcap.
+and SIGNOFF PASS for bootswitch and holdcap. Since run K the stress bench solves at reltol 1e-4 and the row
+stress_hot has been added, so agahold has 33 rows. At that tolerance the stress row misses at fast_1p32V_85C
+and stands in the open items. The CI of commit 992313a, which has the committed circuit and these bench
+changes, passed when that commit landed, in 2696 s by the landing record; its report was not read here. Run R,
+the CI run of a change that was taken back (commit 6e58546, design note 34), ended SIGNOFF FAIL.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
@@ -158,10 +169,12 @@ The items still open are listed in the table below. Each stands in signoff/pendi
 |---|---|---|
 | nonoverlap | 2.255 ns at slow_1p08V_m40C, 2.094 ns at slow_1p08V_85C (run K) | 1 to 2 ns, out of reach |
 | p0_length | 3.517 ns at slow_1p08V_m40C, 3.416 ns at slow_1p08V_85C (run K) | 2 to 3 ns, out of reach |
-| stress_cold, the typical and slow lots at 1.32 V and −40 °C | 1.381 V and 1.400 V, on XMPU of the extracted plate-reset switch XBSR (run K) | ≤ 1.37 V |
+| stress at fast_1p32V_85C, reltol 1e-4 | 1.3704 V on XTRN (`signoff sim` of stress on commit 992313a) | ≤ 1.37 V |
+| stress_cold, every lot at 1.32 V and −40 °C, reltol 1e-4 | 1.3831 V (typical) and 1.4002 V (slow) on XMPU of the extracted plate-reset switch XBSR, 1.3744 V (fast) on XTRN (`signoff sim` of stress on commit 3ef105f, the same circuit) | ≤ 1.37 V |
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV (doc/crossings.md, commit 02246bf) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
 | bootcheck_lots, the healthy part of the fast lot at 1.08 V | margin −0.873 mV at −40 °C and −0.583 mV at 85 °C (run K) | ≥ 0 mV |
+| ci_time, the time of CI on this machine | 54.3 minutes and 314.2 CPU-minutes on 8 cores (run R, section 5) | 30 minutes and 180 CPU-minutes |
 
 The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed
 mismatch samples of the healthy part at each slow corner and of the weak part at slow_1p08V_85C, the healthy
@@ -173,38 +186,47 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-Run K is `time bash .ci/run` on a clean clone of commit 7350de3 (`git clone . /tmp/ci4/clean`, HOME a new empty
-folder). It exited 0 in 22.6 minutes with 145.7 CPU-minutes (user 144.5, system 1.1) on 8 cores. It ended
-SIGNOFF OPEN for agahold, with nonoverlap, p0_length, stress_cold and bootcheck_lots listed as open and its three
-faults caught, and SIGNOFF PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244
-pytest cases passed. The commits after it change only documents and the plots, which doc/plots.py made from its
-run folders. The row stress_cold added three stress runs of about 3 CPU-minutes each since the run on commit
-8d8b26c (126.4 CPU-minutes). Runs on this machine have varied by about a fifth in CPU time, so the run stays
-within the 30 minutes and 180 CPU-minutes aimed at, and a machine with 2 cores needs about 75 to 90 minutes.
+Run R is `time bash .ci/run` on a clean clone of commit 6e58546, with HOME a new empty folder. Its circuit
+differs from the committed one by two small capacitors, which design note 34 took back, and its benches are the
+committed ones: stress at reltol 1e-4 in nine runs, with the row stress_hot. It
+exited 2 in 54.3 minutes with 314.2 CPU-minutes (user 312.1, system 2.1) on 8 cores, with SIGNOFF FAIL for agahold
+(design note 34). For part of it other simulations ran on the machine as well. They are not counted in its CPU
+figure, but they lengthened its wall time and the times of its runs. Its 244 pytest cases passed. make stops at
+the first configuration that fails, so bootswitch and holdcap were not run.
 
-The time of each bench in run K is given below, summed over its runs, from the start of each deck or command to
-the end of its log, one thread a run.
+This is over the 30 minutes and 180 CPU-minutes aimed at, and it stands in signoff/pending as ci_time. Two
+causes were measured. The stress bench at reltol 1e-4 takes about twice its time at 1e-3 (372 s a run in run P,
+against 184 s in run K), and it runs nine times against seven in run K. And this machine ran the unchanged benches
+about 1.75 times slower than in run K: the noise deck took 49 s alone in run P against 28 s. A machine with 2
+cores would need about 160 minutes at run R's CPU figure, over the 120-minute limit.
 
-| Bench | Runs | CPU-minutes | Per run (s) |
-|---|---|---|---|
-| bootcheck | 8 | 36.3 | 272 |
-| sfdr | 12 | 25.6 | 128 |
-| stress | 7 | 21.5 | 184 |
-| droop | 9 | 18.1 | 121 |
-| model | 4 | 6.0 | 89 |
-| offset | 30 | 5.8 | 12 |
-| startup | 4 | 5.5 | 83 |
-| pm | 4 | 5.1 | 77 |
-| function | 4 | 3.5 | 53 |
-| sequencer_flow | 1 | 1.1 | 63 |
-| settling | 2 | 1.0 | 31 |
-| clockgen_phases | 4 | 1.0 | 15 |
-| power | 1 | 1.0 | 59 |
-| noise | 1 | 0.5 | 28 |
-| sequencer | 1 | under 0.1 | 2 |
-| sequencer_reset | 1 | under 0.1 | under 1 |
-| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | about 10 | |
-| bootswitch and holdcap configurations, with both faults of bootswitch | | about 2 | |
+Run K is `time bash .ci/run` on a clean clone of commit 7350de3, the committed circuit with stress at reltol 1e-3.
+It exited 0 in 22.6 minutes with 145.7 CPU-minutes (user 144.5, system 1.1) on 8 cores, with SIGNOFF OPEN for
+agahold and SIGNOFF PASS for bootswitch and holdcap.
+
+The time of each bench in run R is given below, summed over its runs, from the start of each deck or command to
+the end of its log, one thread a run, with run K's time a run beside it.
+
+| Bench | Runs | Minutes, run R | Per run (s), run R | Per run (s), run K |
+|---|---|---|---|---|
+| stress | 9 | 99.3 | 662 | 184 |
+| bootcheck | 8 | 66.0 | 495 | 272 |
+| sfdr | 12 | 58.2 | 291 | 128 |
+| droop | 9 | 39.8 | 265 | 121 |
+| pm | 4 | 15.5 | 232 | 77 |
+| startup | 4 | 13.7 | 205 | 83 |
+| offset | 30 | 12.1 | 24 | 12 |
+| model | 4 | 10.3 | 154 | 89 |
+| function | 4 | 8.3 | 125 | 53 |
+| settling | 2 | 2.0 | 61 | 31 |
+| power | 1 | 1.9 | 115 | 59 |
+| clockgen_phases | 4 | 1.4 | 21 | 15 |
+| sequencer_flow | 1 | 1.3 | 78 | 63 |
+| noise | 1 | 0.9 | 51 | 28 |
+| sequencer | 1 | 0.1 | 3 | 2 |
+| sequencer_reset | 1 | under 0.1 | under 1 | under 1 |
+| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | 19.7 (490 s on 8 cores) | | |
+| bootswitch and holdcap configurations, with both faults of bootswitch | | not run in run R, about 2 in run K | | |
 
 The records outside CI took the times below on this machine: `make boostsweep` 178 CPU-minutes (75 minutes on
 3 cores), `make coverage` 337 CPU-minutes (114 minutes on 3 cores), and the lot runs of `make lots` about 33

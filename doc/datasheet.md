@@ -90,7 +90,10 @@ SELN of the sampler and changes them only while CLK is low.
 ## 3. Electrical characteristics
 
 Every figure below comes from run K, the clean-clone CI run of commit 7350de3 (`signoff run
-signoff/agahold.toml`, README section 5), on the circuit with the stack-node change of design note 33. Its
+signoff/agahold.toml`, README section 5), on the circuit with the stack-node change of design note 33, which is
+the committed circuit. The device-voltage rows are the exception: the stress bench now solves at reltol 1e-4,
+and they come from `signoff sim signoff/agahold.toml stress` at that tolerance on the same circuit (commits
+3ef105f and 992313a, design note 34). Its
 transistor runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the
 other blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices,
 50 Ω sources, kit standard-cell buffers and the next stage's 2 pF load. The corners are typ_1p20V_25C (typ),
@@ -111,8 +114,9 @@ The main figures are given in the table below.
 | Phase margin, next-stage load | Hold, every corner | 77.9 | 91.8 | 97.8 | ≥ 60 | degrees |
 | Phase margin, test pad | Hold, OUTP on the bus, every corner | 91.0 | 105.3 | 110.6 | ≥ 45 | degrees |
 | Phase margin, common-mode loop | Hold, every corner | 78.6 | 80.4 | 82.1 | ≥ 45 | degrees |
-| Largest device voltage | Tracking and hold, test mode at both input polarities, every corner | 1.226 | 1.253 | 1.366 | ≤ 1.37 | V |
-| Largest device voltage at 1.32 V and −40 °C | As above, on the process and passives of each lot; not met on the typical and slow lots | 1.368 | 1.381 | 1.400 | ≤ 1.37 | V |
+| Largest device voltage | Tracking and hold, test mode at both input polarities, every corner; not met at fast | 1.2348 | 1.2539 | 1.3704 | ≤ 1.37 | V |
+| Largest device voltage at 1.32 V and −40 °C | As above, on the process and passives of each lot; not met on any lot | 1.3744 | 1.3831 | 1.4002 | ≤ 1.37 | V |
+| Largest device voltage at 1.32 V and 85 °C | As above, typical and slow lots | 1.3674 | 1.3674 | 1.3687 | ≤ 1.37 | V |
 | Power | typ, 2 MS/s, bias included | | 0.156 | | ≤ 0.8 | mW |
 | Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner, 50 Ω sources | 1.73 | 8.94 | 8.94 | ≥ 0 | mV |
 | Bootstrap check margin, every lot at 1.08 V | Healthy part, typical and fast lots at −40 and 85 °C, not met | −0.87 | | 1.64 | ≥ 0 | mV |
@@ -391,7 +395,7 @@ The on-resistance of the bootstrapped switch against its input at each corner (t
 
 ## 10. Open items
 
-The rows and items below are not met in run K or in the records outside CI. Each stands in the project's list
+The rows and items below are not met in run K, in the stress runs at reltol 1e-4 or in the records outside CI. Each stands in the project's list
 of open items with its reason and the attempts made.
 
 | Item | Figure | Limit | Note |
@@ -401,7 +405,8 @@ of open items with its reason and the attempts made.
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV | ≥ 0 mV | Crossings run on commit 02246bf (doc/crossings.md), outside CI; out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 02246bf |
 | Bootstrap check on the fast lot at 1.08 V | margin −0.87 mV at −40 °C and −0.58 mV at 85 °C (run K) | ≥ 0 mV | The row bootcheck_lots runs in CI |
-| Largest device voltage at 1.32 V and −40 °C, typical and slow lots | 1.381 and 1.400 V on XMPU of the extracted plate-reset switch XBSR (run K) | ≤ 1.37 V | The row stress_cold runs in CI; the fast lot meets it (design note 33) |
+| Largest device voltage at fast_1p32V_85C | 1.3704 V on XTRN of the short-track timer, reltol 1e-4 | ≤ 1.37 V | The row stress runs in CI. A mend that met it was taken back (design note 34) |
+| Largest device voltage at 1.32 V and −40 °C | 1.3831 V (typical) and 1.4002 V (slow) on XMPU of the extracted plate-reset switch XBSR, 1.3744 V (fast) on XTRN, reltol 1e-4 | ≤ 1.37 V | The row stress_cold runs in CI. Mends that met the typical and fast lots were taken back (design note 34) |
 
 The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
 the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns

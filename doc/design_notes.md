@@ -686,12 +686,13 @@ generator alone).
 | bootcheck_lots, fast lot at −40 and 85 °C | −1.014 and −0.662 mV | −0.873 and −0.583 mV |
 | offset, sigma of 30 samples | 1.413 mV | 1.632 mV |
 
-The fast lot now meets the limit with 1.7 mV to spare. The typical and slow lots still miss it and stand in
-signoff/pending as stress_cold. Their largest figure is XMPU of the extracted plate-reset switch XBSR. At the
-start of the boosted reset its bottom plate is kicked 68 mV below VSS, and PGATE follows it; the input
-switches' XMPU read 1.38 V on the slow lot in the normal-mode runs. On the slow lot XTRE's stack node, left as
-said above, reads 1.378 V, XBS2's stack node is kicked below VSS (1.380 V across its keeper), and P1EI is
-kicked to 1.372 V. The switch is a drawn block, and none of these was changed here.
+These figures were solved at the configuration's reltol 1e-3. At 1e-4 the fast lot read 1.3744 V on XTRN and
+missed the limit as well (design note 34). The typical and slow lots missed it too. Their largest figure is XMPU
+of the extracted plate-reset switch XBSR. At the start of the boosted reset its bottom plate is kicked 68 mV below
+VSS, and PGATE follows it; the input switches' XMPU read 1.38 V on the slow lot in the normal-mode runs. On the
+slow lot XTRE's stack node, left as said above, reads 1.378 V, XBS2's stack node is kicked below VSS (1.380 V
+across its keeper), and P1EI is kicked to 1.372 V. The switch is a drawn block, and none of these was changed
+here.
 
 The bootstrap window grew by a few picoseconds, through the drain of XBE1C on BEM and the loads on ARM and
 XP0, so every healthy bootstrap error fell by 0.07 to 0.30 mV (`make lots` on commit 7350de3 against commit
@@ -701,3 +702,202 @@ The offset sigma of 30 fixed-seed samples rose from 1.413 to 1.632 mV, and
 the SFDR and droop mismatch samples moved too. The new devices of the clock generator take mismatch draws in
 the deck, so every sample drew other values; no run that holds the draws was made to confirm that this is the
 cause.
+
+## 34. Device stress at 1.32 V on every lot, at reltol 1e-4
+
+The configuration solves at reltol 1e-3, and at that tolerance the stress bench read the kick of XTRN's drain at
+the timer start 6 to 7 mV low. stress.py now takes `--reltol`, and the configuration runs it at 1e-4. The row
+stress_hot adds the typical and slow lots at 1.32 V and 85 °C, which the locked corners leave out. `signoff sim`
+of stress on commit 3ef105f at 1e-4 (extracted switch and hold capacitors) gave:
+
+| Lot | 1.32 V, −40 °C | 1.32 V, 85 °C |
+|---|---|---|
+| typical | 1.3831 V, XMPU of XBSR | 1.3674 V, XTRN |
+| slow | 1.4002 V, XMPU of XBSR | 1.3687 V, XMPU of XBSR |
+| fast | 1.3744 V, XTRN | 1.3704 V, XTRN (fast_1p32V_85C, a locked corner) |
+
+Copies of the test-mode and normal-mode stress decks that saved the nodes concerned (the whole run to the first
+short track and the CLK fall after it, reltol 1e-4) showed these causes:
+
+- At the start of a track XMTG charges the switch gate from the boost capacitor. XMBOT lets go of the bottom
+  plate as P1B falls, and XMIN does not yet conduct, so the plate is pulled down with the top plate. On the slow
+  lot at −40 °C, BOT and PGATE (through XMPS) went 86 and 74 mV below VSS in XBSR. In the input switches they went
+  62 and 50 mV below VSS. XMPU, with its source on VDD, carried the sum.
+- XTRN's gate-drain overlap lifted TRS 54 mV above VDD at the timer start (fast lot, −40 °C).
+- TOK rises at the timer reset while TR is low, and its edge lifted XTRE's stack node 71 mV above VDD.
+- At the end of the boosted reset both inputs of XBS2 fall, and its stack node went 63 mV below VSS.
+- Once these were mended, further nodes stood at the limit on the slow lot at −40 °C:
+  - P1EI at the trip, 53 mV above VDD. XBE1N couples the P1EB and BEM edges into it.
+  - TSH at the CLK fall, 52 mV above VDD.
+  - CLK itself, 1.377 V at XICK, lifted by the bench's kit sg13g2_buf_4.
+  - At fast_1p32V_85C, P1B went 27 mV below VSS at the P1 rise, while the gate coupling held MID of the switch
+    at 1.34 V. XMOFF carried 1.370 V across gate and drain in track.
+
+The mends, committed in 3ec4e9d, c424a83 and 02a1641 and taken back in 992313a (below):
+
+- The switch gains XMPC, a 1 µm PMOS cascode with its gate on VSS, between XMPU and PGATE. When PGATE dips, XMPU's
+  drain stays near |Vtp|. The layout joins its node PU to XMPU by a Metal2 bar at the strap tops. The tracks and
+  the boost capacitor stay where they were.
+- XBS2 uses gate_nand2s. Its slower P0SB fall also keeps XMBOT of XBSR on while the gate starts to rise, which
+  brought XBSR's PGATE dip from 74 to 41 mV.
+- XKTC, 2.3 fF of cap_cmim from ARMB to TRS, gives the opposite charge of XTRN's overlap. ARMB falls as TDRV rises.
+  It brought the TRS kick from 54 to 3 mV, and it moved the window by about 1 ps.
+- XTRE is written out. XTREC, a 0.5 µm NMOS on CLKB, pulls its stack node down from the CLK fall, before the
+  reset raises TOK, as XBE1C does for BEM. It is off in every track.
+- Edge-rate loads of cap_cmim: 24 fF on P1EI, 13.5 fF on TSH and 24 fF on P1B. A load on CLK was tried and taken
+  out again (below).
+
+Each candidate was judged by the stress figures and by the bootstrap check, whose window the timer sets. Unless
+named otherwise, the margins below come from copies of a bootcheck run folder at fast_1p32V_85C, 1.08 V and 85 °C,
+the listed miss with the least room (−0.583 mV in run K), with one change made to the netlist or taken from
+it. The failed attempts, all kept out, are listed below.
+
+| Attempt | What it did | Why it was kept out |
+|---|---|---|
+| XMBOT 4 µm | Input switches' PGATE dip 50 → 26 mV | The doubled overlap of XMBOT charged the boost capacitor beyond VDD at the P1B fall. XMPF's Vgs rose from 1.28 to 1.375 V on the fast lot at −40 °C (stress.py on a copy of the netlist). |
+| XMTG l = 0.4 µm | XBSR's PGATE dip 74 → 64 mV | The input switches' dip grew to 55 mV. |
+| XB11 wn = 0.5 µm | Input switches' XMPU 1.376 → 1.343 V (slow lot, −40 °C) | XMOFF held the gate down longer as P1B fell, and drained the boost. The margin fell by 0.57 mV. |
+| XTOK wp = 0.5 µm | XTRE's stack node 71 → 33 mV | The trip came 54 ps earlier (slow lot, 1.32 V, −40 °C), as design note 33 had found. With the other changes of that candidate, clockgen_phases gave a short window 31 to 95 ps shorter than run K. |
+| gate_nand2s in XTRE | XTRE's stack node 71 → 20 mV | The load on TREM slowed TREB at the trip. The margin fell by 0.63 mV. |
+| XTRE inputs swapped | XTRE's stack node 71 → 24 mV | With the other changes of that candidate, the window shortened by 16 ps against 9 ps with gate_nand2s (slow lot, 1.32 V, −40 °C). |
+| XKTC as a 2.5 µm NMOS | TRS kick 54 → 4 mV | Its Vgs, ARMB less the reset dip of TRS, reached 1.39 to 1.42 V. |
+| XMPU and XMPC 2 µm, drawn | Every stress figure met | bootcheck_lots on the fast lot at 85 °C fell from −0.583 to −0.817 mV (`signoff sim` of bootcheck). |
+| 13.5 fF on ENDP0B, XIEP wn = 2 µm | Slow lot at 1.32 V and −40 °C, with the load on CLK: 1.3741 → 1.3660 V at reltol 1e-5 | p0_length at slow_1p08V_85C grew from 3.394 to 3.448 ns (clockgen_phases), over a tenth of that listed miss. |
+
+In copies of that extracted netlist with XMPU and XMPC at 4 µm the margin was −1.256 mV, and at 1 µm it was
+−0.403 mV. The charge on PGATE and PU costs the margin, not the pull-up speed, so both devices are 1 µm.
+
+The clock generator's changes were also run without the cascode, in a second checkout with the switch as
+before. Its bootcheck at fast_1p32V_85C, 1.08 V and −40 °C stopped with "timestep too small" at 23.5 µs,
+naming VINP. That circuit was not kept, and this stop was not isolated on its own. It matches the stop below.
+
+Commit 3ec4e9d also put a 24 fF edge-rate load on CLK. XICK then carried 1.357 V on the slow lot at −40 °C,
+against 1.377 V without it. Run L, the clean-clone CI run of that commit, stopped in the sfdr bench at
+slow_1p08V_85C. The message was "timestep too small" at 18.0 µs, a CLK rise of the bench, naming VINP. Copies of
+that deck run to 19 µs gave these results:
+- as it stood, it stopped at the same instant;
+- at reltol 1e-4 it stopped there too, naming xclk.net1, the internal node of the bench's sg13g2_buf_4;
+- with method trap it ran through;
+- without the load on CLK it ran through;
+- without the load on P1B it ran through.
+
+The load on CLK was taken out (commit c424a83). Run N, the clean-clone CI run of that commit, then stopped in
+the same deck at 27.0 µs, another CLK rise, naming xclk.net1. The copies run to 19 µs had not reached it. Run N
+was ended there. The whole deck (36 µs) of that commit was run again, each time with one change:
+- it stopped at 27.0 µs as it stood, and also with XBS2, XKTH or XKTC as in run K;
+- it ran through with method trap;
+- it ran through without the load on P1B or on P1EI, or with XTRE as a plain gate_nand2;
+- it ran through with the load on P1EI or on P1B at 13.5 fF, or with XTREC at 0.5 µm.
+
+Each copy that ran through the sfdr deck also ran through bootcheck at fast_1p32V_85C, 1.08 V and −40 °C, where
+the second checkout had stopped. No other bench event falls at either instant. Both stops are in the bench's
+clock buffer at a CLK rise, where XICK and the loads of CLKB switch. Which small change of the clock generator's
+timing the stop follows was not found. XTREC's gate loads CLKB, so XTREC was set to 0.5 µm (commit 02a1641).
+
+Run P, the clean-clone CI run of commit 02a1641, read the mended circuit as follows:
+
+| Row | Before | Run P, mended |
+|---|---|---|
+| stress_cold, typical, slow and fast lots | 1.3831, 1.4002 and 1.3744 V (commit 3ef105f, reltol 1e-4) | 1.3624, 1.3770 (XICK) and 1.3667 V |
+| stress_hot, typical and slow lots | 1.3674 and 1.3687 V (same) | 1.3619 and 1.3592 V |
+| stress at fast_1p32V_85C | 1.3704 V (same) | 1.3665 V |
+| bootcheck_lots, fast lot at −40 and 85 °C | −0.873 and −0.583 mV (run K) | −0.110 and −0.364 mV |
+| bootcheck_lots, typical lot at −40 and 85 °C | 0.498 and 1.636 mV (run K) | 1.368 and 1.661 mV |
+| bootcheck at slow_1p08V_m40C and slow_1p08V_85C | 2.120 and 1.728 mV (run K) | 3.094 and 1.939 mV |
+| nonoverlap at slow_1p08V_m40C and slow_1p08V_85C | 2.255 and 2.094 ns (run K) | 2.258 and 2.092 ns |
+| p0_length at slow_1p08V_m40C and slow_1p08V_85C | 3.517 and 3.416 ns (run K) | 3.517 and 3.392 ns |
+| short_window over the four corners | 1.084 to 1.852 ns (run K) | 1.093 to 1.861 ns |
+| bootswitch: gate_drive, least, and reset_stress, most | 0.887 and 1.365 V (run J) | 0.887 and 1.364 V (run M, the release run of the switch with XMPC) |
+
+A check at reltol 1e-5 was made on commit 3ec4e9d, with the load on CLK and XTREC at 1 µm. It read 1.3667 V at
+fast_1p32V_85C, 1.3669 V on the fast lot at −40 °C and 1.3741 V on the slow lot at −40 °C, against 1.3665, 1.3667
+and 1.3694 V at 1e-4.
+
+Run P also stopped, in bootcheck at typ_1p20V_25C with "timestep too small" at 23.5174 µs, naming xclk.net1.
+Copies of that deck, run to 24 µs, isolated the stop:
+
+- Instant: the start of the P1DL edge that ends the boosted reset of OUTN's short track, 17.4 ns after the bench's
+  CLK rise at 23.5 µs. A copy that saved the phases stopped there with CLK, the sequencer's outputs and the inputs
+  static, and the same deck run with method trap put the P1DL crossing at 23.5184 µs and the ARMB fall at
+  23.5188 µs.
+- Bench events: none coincides. The last one is the CLK rise 17.4 ns before it.
+- Event moved: with every CLK edge of the bench 0.1 ns later, it stopped at 23.5175 µs.
+- At reltol 1e-4 the deck ran through, and so it did with method trap.
+
+The sfdr stops of runs L and N fell at CLK rises. They ran through with trap, and they moved or vanished with
+single small changes of the clock generator, as listed above. No change was found that ran every bench through:
+each of the three CI runs stopped somewhere else. Run K's circuit ran CI through.
+
+The mends were therefore taken back (commit 992313a): the switch is again without XMPC, and the clock generator is
+that of run K. The bench changes stay: stress at reltol 1e-4 and the row stress_hot. `signoff sim` of stress on
+commit 992313a, ended after its four locked corners, read 1.2539, 1.3056, 1.2348 and 1.3704 V at typ_1p20V_25C,
+slow_1p08V_m40C, slow_1p08V_85C and fast_1p32V_85C. With the first table of this note, these are the figures of
+the committed circuit. The stress row at fast_1p32V_85C and stress_cold on every lot stand in signoff/pending.
+
+The stop of run N was then isolated further, on copies of its whole sfdr deck (commit c424a83, slow_1p08V_85C,
+36 µs), each with one change:
+- It stopped at 27.0 µs as before in each of these cases:
+  - every cap_cmim of the clock generator, or of the whole netlist, written as its core capacitor without the
+    kit's 55 mΩ series resistor;
+  - reltol 1e-4;
+  - itl4 = 100 or 1000;
+  - trtol = 1.
+- With every CLK edge of the bench 0.1 ns later, it stopped at 27.0001 µs. The stop follows the bench's CLK rise.
+- With method trap it ran through. With gear it also ran through when only the output changed (every node saved,
+  from 26.95 µs on). So the steps that lead to the rise decide it.
+- The nodes saved in that run show the circuit at rest before the rise. For the 50 ns before it the steps were
+  1.4 ns, and no node but the input sine moved by more than 6 mV. No edge of the circuit falls at the rise.
+On the deck of run P's stop (bootcheck at typ_1p20V_25C, to 24 µs), the capacitors without series resistors let
+it run through, and itl4 = 100 did not.
+
+So the solver fails its first step after the bench's CLK rise (run N) or at the start of an edge inside the
+clock generator (run P), depending on the steps before it. No second event, of the bench or of the circuit,
+coincides with either stop. Of the settings tried, only method trap removed the stop on both decks. Every bench of the configuration solves
+with gear, and the locked figures were made with it, so trap was not taken up.
+
+Two mends then came back alone in commit 6e58546, the fewest that met the locked stress row: XKTC, and XKPB, a
+13.5 fF load on P1B. stress.py at reltol 1e-4 on copies of the stress run folder at fast_1p32V_85C of commit
+992313a, one change each, gave the figures below.
+
+| Change | fast_1p32V_85C |
+|---|---|
+| none | 1.3704 V, XTRN (XMOFF of XBSN 1.3703 V) |
+| XKTC | 1.3702 V, XMOFF of XBSN |
+| XKTC, XKPB at 24 fF | 1.3663 V |
+| XKTC, XKPB at 13.5 fF | 1.3665 V |
+
+With the cascode XMPC of the switch added as well (the extracted switch of run P), the typical lot at 1.32 V and
+−40 °C read 1.3782 V, on the lower NMOS of XTRE. Its stack node is the next cause there, and its mend, XTREC, was
+part of each set that stopped. The cascode was not added.
+
+Run R, the clean-clone CI run of commit 6e58546, ended SIGNOFF FAIL, on two counts. First, the pm bench's
+operating point of the track state at slow_1p08V_m40C failed for each of its CMCTRL nudges. Gmin stepping,
+source stepping and the transient operating point each ended with "timestep too small", naming xclk.net1 and
+xdut.p1. The two capacitors carry no current at DC, so they change only the path of the transient operating
+point. A copy of that run folder with more nudges
+(up to 10 µV each way) failed at 0, +2, −2 and +5 µV, and it was ended there. Run P, with the full set of mends,
+had passed this point. Second, the bootcheck run of the weak-boost fault at slow_1p08V_m40C stopped with
+"timestep too small" at 37.0242 µs, naming VINP, so that fault was not caught. Neither was isolated further. Run
+R's rows read as follows:
+
+| Row | Commit 992313a | Run R, commit 6e58546 |
+|---|---|---|
+| stress at fast_1p32V_85C | 1.3704 V | 1.3665 V |
+| stress_cold, typical, slow and fast lots | 1.3831, 1.4002 and 1.3744 V | 1.3828, 1.3998 and 1.3699 V |
+| stress_hot, typical and slow lots | 1.3674 and 1.3687 V | 1.3619 and 1.3685 V |
+| bootcheck at slow_1p08V_m40C and slow_1p08V_85C | 2.120 and 1.728 mV (run K) | 1.840 and 1.344 mV |
+| bootcheck_lots, fast lot at −40 and 85 °C | −0.873 and −0.583 mV (run K) | −0.981 and −0.785 mV |
+| bootcheck_lots, typical lot at −40 and 85 °C | 0.498 and 1.636 mV (run K) | 0.329 and 1.371 mV |
+
+Every bootstrap margin fell, by 0.1 to 0.4 mV. XKTC alone had moved the window by about 1 ps, so the likely cause
+is the load on P1B, which delays the P1B fall on which XMBOT and XMOFF of the switches let go; it was not run
+alone. On the fast lot at 85 °C, bootcheck_lots fell by 0.20 mV, over a tenth of that listed miss, so the change
+failed on this count as well. It was taken back (commit cb6434c), and the clock generator is again that of run
+K.
+
+The stress bench at reltol 1e-4 takes about twice its time at 1e-3: 372 s a run in run P, against 184 s in run K.
+Every bench of run P ran about 1.75 times slower than in run K, the unchanged ones too. The noise deck of run P
+took 49 s alone on this machine, against 28 s in run K. Run R took 54.3 minutes and 314.2 CPU-minutes (user
+312.1, system 2.1) on 8 cores. For part of it, other simulations of this note ran on the machine as well. They
+are not counted in that CPU figure, but they lengthened its wall time. The CI is therefore over the 30 minutes
+and 180 CPU-minutes aimed at on this machine, and this stands in signoff/pending as ci_time.
