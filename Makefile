@@ -36,8 +36,16 @@ pending:
 # ---- Drawn blocks --------------------------------------------------------------
 layout: $(LAYOUT)
 
+# The kit's PCell library writes each cell module, preprocessed, to a file of a
+# fixed name in the temporary folder and removes it once loaded. Two KLayout
+# runs at once, as in signoff's fault builds, then remove each other's file, so
+# each run gets a temporary folder of its own.
 $(LAYOUT) &: layout/draw.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/draw.py -rd out=build/gds
+	@mkdir -p build
+	scratch=$$(mktemp -d "$(CURDIR)/build/klayout.XXXXXX") && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(KLAYOUT) -zz -r layout/draw.py -rd out=build/gds; \
+	status=$$?; rm -rf "$$scratch"; exit $$status
 
 # ---- Corner crossings, outside CI ----------------------------------------------
 # The run's verdict is recorded in doc/crossings.md rather than stopping make,

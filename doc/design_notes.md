@@ -899,5 +899,19 @@ The stress bench at reltol 1e-4 takes about twice its time at 1e-3: 372 s a run 
 Every bench of run P ran about 1.75 times slower than in run K, the unchanged ones too. The noise deck of run P
 took 49 s alone on this machine, against 28 s in run K. Run R took 54.3 minutes and 314.2 CPU-minutes (user
 312.1, system 2.1) on 8 cores. For part of it, other simulations of this note ran on the machine as well. They
-are not counted in that CPU figure, but they lengthened its wall time. The CI is therefore over the 30 minutes
-and 180 CPU-minutes aimed at on this machine, and this stands in signoff/pending as ci_time.
+are not counted in that CPU figure, but they lengthened its wall time. Run S, the clean-clone CI run of commit
+9d02ea9 (the committed circuit) with no other simulation beside it, took 38.5 minutes and 234.0 CPU-minutes;
+stress took 476 s a run there. The CI is therefore over the 30 minutes and 180 CPU-minutes aimed at on this
+machine, and this stands in signoff/pending as ci_time.
+
+## 35. Two KLayout runs at once lost a file of the kit's PCell library
+
+Run S ended SIGNOFF FAIL for bootswitch: the build of the fault nwell_to_vdd stopped in KLayout with
+"FileNotFoundError: /tmp/bondpad_code_pre.py", at line 244 of the kit's sg13g2_pycell_lib/__init__.py, and the
+drawing script then found no cell. The library writes each cell module, preprocessed, to a file of a fixed name
+in the temporary folder, loads it and removes it. signoff builds the two faults of bootswitch at once, each with
+`make -B layout`, so one KLayout run removed the file that the other was about to load.
+
+Four clean clones that ran `make -B layout` at once, eight times over, failed once in 32 builds, with
+via_stack_code_pre.py missing. The Makefile now gives each KLayout run a temporary folder of its own under
+build/ (TMPDIR) and removes it afterwards. The same test, ten times over, then failed in none of 40 builds.
