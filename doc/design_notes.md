@@ -877,8 +877,25 @@ xdut.p1. The two capacitors carry no current at DC, so they change only the path
 point. A copy of that run folder with more nudges
 (up to 10 µV each way) failed at 0, +2, −2 and +5 µV, and it was ended there. Run P, with the full set of mends,
 had passed this point. Second, the bootcheck run of the weak-boost fault at slow_1p08V_m40C stopped with
-"timestep too small" at 37.0242 µs, naming VINP, so that fault was not caught. Neither was isolated further. Run
-R's rows read as follows:
+"timestep too small" at 37.0242 µs, naming VINP, so that fault was not caught.
+
+Both were then isolated on copies of run R's folders, each with one change:
+- pm at slow_1p08V_m40C, the whole deck. The failure is the tied operating point of step 2 in track, a DC solve
+  after the settling transient, in which CLK has stood high since 3.75 µs; no bench event falls in it, and the
+  CMCTRL nudges above are the tie moved. At reltol 1e-4 it converged with CMCTRL nudged by 2 µV, and with method
+  trap it converged at once. Both gave a common-mode margin of 82.1 degrees in track, as in run K.
+- bootcheck of the weak-boost fault at slow_1p08V_m40C, run to 37.1 µs:
+  - Instant: the P1DL rise that ends the boosted reset of a short track, 24.2 ns after the bench's CLK rise at
+    37.0 µs. A copy that saved the phases stopped at the same instant with P1DL at 0.46 V. The same copy with
+    method trap put the P1DL crossing at 37.0239 µs and the ARMB fall at 37.0249 µs. This is the edge of run P's
+    stop.
+  - Bench events: none coincides. The last is the CLK rise 24.2 ns before it; the input and start steps of the
+    bench lie at 27.1 to 27.81 µs.
+  - Event moved: with every CLK edge of the bench 0.1 ns later, it ran through.
+  - At reltol 1e-4 it ran through, and so it did with method trap.
+
+The deck of run L (sfdr at slow_1p08V_85C, with the load on CLK) was not run with the CLK edges moved; that
+circuit was not kept. Run R's rows read as follows:
 
 | Row | Commit 992313a | Run R, commit 6e58546 |
 |---|---|---|
@@ -901,8 +918,10 @@ took 49 s alone on this machine, against 28 s in run K. Run R took 54.3 minutes 
 312.1, system 2.1) on 8 cores. For part of it, other simulations of this note ran on the machine as well. They
 are not counted in that CPU figure, but they lengthened its wall time. Run S, the clean-clone CI run of commit
 9d02ea9 (the committed circuit) with no other simulation beside it, took 38.5 minutes and 234.0 CPU-minutes;
-stress took 476 s a run there. The CI is therefore over the 30 minutes and 180 CPU-minutes aimed at on this
-machine, and this stands in signoff/pending as ci_time.
+stress took 476 s a run there. Run T, the clean-clone CI run of commit f161089 (the same circuit and benches,
+with the Makefile change of design note 35), took 27.7 minutes and 181.9 CPU-minutes; stress took 326 s a run.
+The CI is therefore over the 180 CPU-minutes aimed at on this machine, and this stands in signoff/pending as
+ci_time.
 
 ## 35. Two KLayout runs at once lost a file of the kit's PCell library
 
@@ -914,4 +933,6 @@ in the temporary folder, loads it and removes it. signoff builds the two faults 
 
 Four clean clones that ran `make -B layout` at once, eight times over, failed once in 32 builds, with
 via_stack_code_pre.py missing. The Makefile now gives each KLayout run a temporary folder of its own under
-build/ (TMPDIR) and removes it afterwards. The same test, ten times over, then failed in none of 40 builds.
+build/ (TMPDIR) and removes it afterwards. The same test, ten times over, then failed in none of 40 builds. In
+run T, the clean-clone CI run of commit f161089 with that change, both fault builds of bootswitch went through
+and both faults were caught.
