@@ -35,8 +35,8 @@ Every figure of agahold in this section comes from run K, the clean-clone CI run
 whose `signoff run signoff/agahold.toml` is the one that CI makes, without `--release`, except the stress rows.
 The circuit of run K is the committed one: the mends of design note 34 were taken back. The stress bench now
 solves at reltol 1e-4, and its rows come from `signoff sim signoff/agahold.toml stress` at that tolerance on the
-committed circuit (commits 3ef105f and 992313a, design note 34). Runs S, T and U, the clean-clone CI runs of
-commits 9d02ea9, f161089 and badcf37 (section 5), gave the same figures as these runs for every row of agahold in the table. The
+committed circuit (commits 3ef105f and 992313a, design note 34). Runs S to V, the clean-clone CI runs of commits
+9d02ea9, f161089, badcf37 and 6c6d5da (section 5), gave the same figures as these runs for every row of agahold in the table. The
 figures of bootswitch and holdcap come from run J, `signoff run --release` of their configurations on commit
 02246bf; neither block has
 changed since. In the rows of agahold the bootstrapped switches and the hold capacitors are simulated from their
@@ -166,8 +166,8 @@ for agahold, with 28 of its 33 rows passed, stress, stress_cold and bootcheck_lo
 rows, and all three faults caught. For bootswitch it ended SIGNOFF FAIL, because the build of one fault failed in
 the kit's PCell library when two KLayout runs met; the Makefile change of design note 35 followed. Run T, on
 commit f161089 with that change, ended SIGNOFF OPEN for agahold with the same rows open and all three faults
-caught, and SIGNOFF PASS for bootswitch and holdcap, with both of bootswitch's faults caught. So did run U, on
-commit badcf37.
+caught, and SIGNOFF PASS for bootswitch and holdcap, with both of bootswitch's faults caught. So did runs U and
+V, on commits badcf37 and 6c6d5da.
 
 The items still open are listed in the table below. Each stands in signoff/pending with its reason.
 
@@ -180,6 +180,7 @@ The items still open are listed in the table below. Each stands in signoff/pendi
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV (doc/crossings.md, commit 02246bf) | ≥ 0 mV, out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | p0 at the crossing fast_wcsrc_1p08V_85C | 3.03 ns (same run) | 2 to 3 ns |
 | bootcheck_lots, the healthy part of the fast lot at 1.08 V | margin −0.873 mV at −40 °C and −0.583 mV at 85 °C (run K) | ≥ 0 mV |
+| ci_time, the time of CI on this machine | 189.7 CPU-minutes in 30.3 minutes on 8 cores (run V, section 5); 171.3 to 234.0 CPU-minutes over runs S to V | 30 minutes and 180 CPU-minutes |
 
 The bootstrap threshold was also run once outside CI, on the circuit of commit f61557f: eight fixed-seed
 mismatch samples of the healthy part at each slow corner and of the weak part at slow_1p08V_85C, the healthy
@@ -191,45 +192,46 @@ trap or reltol = 1e-4.
 
 ## 5. Simulation time
 
-Run U is `time bash .ci/run` on a clean clone of commit badcf37 (`git clone /work/main /tmp/s28/ciU/clean`, HOME a
+Run V is `time bash .ci/run` on a clean clone of commit 6c6d5da (`git clone /work/main /tmp/s28/ciV/clean`, HOME a
 new empty folder), with no other simulation running on the machine. Its circuit is the committed one, and its
-benches are the committed ones: stress at reltol 1e-4 in nine runs, with the row stress_hot. It exited 0 in 26.8
-minutes with 171.3 CPU-minutes (user 170.1, system 1.2) on 8 cores, within the 30 minutes and 180 CPU-minutes
-aimed at. It ended SIGNOFF OPEN for agahold, with nonoverlap, p0_length, stress, stress_cold and bootcheck_lots
-listed as open and its three faults caught, and SIGNOFF PASS for bootswitch and holdcap, with both of
-bootswitch's faults caught, and its 244 pytest cases passed. The commits after it change only documents. A
-machine with 2 cores would need about 90 minutes.
+benches are the committed ones: stress at reltol 1e-4 in nine runs, with the row stress_hot. It exited 0 in 30.3
+minutes with 189.7 CPU-minutes (user 188.3, system 1.5) on 8 cores. It ended SIGNOFF OPEN for agahold, with
+nonoverlap, p0_length, stress, stress_cold and bootcheck_lots listed as open and its three faults caught, and
+SIGNOFF PASS for bootswitch and holdcap, with both of bootswitch's faults caught, and its 244 pytest cases
+passed. The commits after it change only documents. A machine with 2 cores would need about 95 minutes.
 
-The margin is small, and this machine's speed varied the same day. The same circuit and benches took 234.0
-CPU-minutes in 38.5 minutes in run S (commit 9d02ea9) and 181.9 CPU-minutes in 27.7 minutes in run T (commit
-f161089), both over the 180 aimed at. Most of the growth since run K is the stress bench at reltol 1e-4: 330 s a
-run in nine runs in run U, against 184 s in seven runs at 1e-3.
+This is over the 30 minutes and 180 CPU-minutes aimed at, and it stands in signoff/pending as ci_time. Four
+clean-clone CI runs of the same circuit and benches were made on this machine on one day, each with no other
+simulation beside it: run S (commit 9d02ea9) took 234.0 CPU-minutes in 38.5 minutes, run T (f161089) 181.9 in
+27.7, run U (badcf37) 171.3 in 26.8, and run V 189.7 in 30.3. Only run U was within the aim. Most of the growth
+since run K is the stress bench at reltol 1e-4: 407 s a run in nine runs in run V, against 184 s in seven runs
+at 1e-3.
 
 Run K is `time bash .ci/run` on a clean clone of commit 7350de3, the committed circuit with stress at reltol 1e-3.
 It exited 0 in 22.6 minutes with 145.7 CPU-minutes (user 144.5, system 1.1) on 8 cores.
 
-The time of each bench in run U is given below, summed over its runs, from the start of each deck or command to
+The time of each bench in run V is given below, summed over its runs, from the start of each deck or command to
 the end of its log, one thread a run, with run K's time a run beside it.
 
-| Bench | Runs | CPU-minutes, run U | Per run (s), run U | Per run (s), run K |
+| Bench | Runs | CPU-minutes, run V | Per run (s), run V | Per run (s), run K |
 |---|---|---|---|---|
-| stress | 9 | 49.4 | 330 | 184 |
-| bootcheck | 8 | 34.0 | 255 | 272 |
-| sfdr | 12 | 23.9 | 120 | 128 |
-| droop | 9 | 19.4 | 130 | 121 |
-| pm | 4 | 6.7 | 101 | 77 |
-| offset | 30 | 6.0 | 12 | 12 |
-| startup | 4 | 5.9 | 89 | 83 |
-| model | 4 | 4.7 | 71 | 89 |
-| function | 4 | 4.0 | 59 | 53 |
-| power | 1 | 1.1 | 66 | 59 |
-| sequencer_flow | 1 | 0.8 | 51 | 63 |
-| settling | 2 | 0.8 | 23 | 31 |
-| clockgen_phases | 4 | 0.7 | 11 | 15 |
-| noise | 1 | 0.4 | 23 | 28 |
+| stress | 9 | 61.0 | 407 | 184 |
+| bootcheck | 8 | 40.4 | 303 | 272 |
+| sfdr | 12 | 23.3 | 117 | 128 |
+| droop | 9 | 18.5 | 123 | 121 |
+| model | 4 | 6.7 | 100 | 89 |
+| offset | 30 | 6.3 | 13 | 12 |
+| startup | 4 | 5.7 | 86 | 83 |
+| pm | 4 | 5.4 | 81 | 77 |
+| function | 4 | 3.6 | 55 | 53 |
+| power | 1 | 1.0 | 62 | 59 |
+| sequencer_flow | 1 | 1.0 | 58 | 63 |
+| settling | 2 | 0.9 | 28 | 31 |
+| clockgen_phases | 4 | 0.8 | 12 | 15 |
+| noise | 1 | 0.4 | 24 | 28 |
 | sequencer | 1 | under 0.1 | 3 | 2 |
 | sequencer_reset | 1 | under 0.1 | under 1 | under 1 |
-| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | 10.9 (260 s on 8 cores) | | |
+| faults of agahold (model_tau and bootcheck_tester at both slow corners, the sequencer bench) | 5 | 13.5 (331 s on 8 cores) | | |
 | bootswitch and holdcap configurations, with both faults of bootswitch | | under 1 | | |
 
 The records outside CI took the times below on this machine: `make boostsweep` 178 CPU-minutes (75 minutes on

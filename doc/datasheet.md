@@ -93,7 +93,7 @@ Every figure below comes from run K, the clean-clone CI run of commit 7350de3 (`
 signoff/agahold.toml`, README section 5), on the circuit with the stack-node change of design note 33, which is
 the committed circuit. The device-voltage rows are the exception: the stress bench now solves at reltol 1e-4,
 and they come from `signoff sim signoff/agahold.toml stress` at that tolerance on the same circuit (commits
-3ef105f and 992313a, design note 34). Runs S, T and U, the clean-clone CI runs of commits 9d02ea9, f161089 and badcf37
+3ef105f and 992313a, design note 34). Runs S to V, the clean-clone CI runs of commits 9d02ea9, f161089, badcf37 and 6c6d5da
 (README section 5), gave the same figures for every row of the two tables below. The
 transistor runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the
 other blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices,

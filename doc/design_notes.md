@@ -921,9 +921,10 @@ are not counted in that CPU figure, but they lengthened its wall time. Run S, th
 stress took 476 s a run there. Run T, the clean-clone CI run of commit f161089 (the same circuit and benches,
 with the Makefile change of design note 35), took 27.7 minutes and 181.9 CPU-minutes; stress took 326 s a run.
 Run U, the clean-clone CI run of commit badcf37 (documents only after f161089), took 26.8 minutes and 171.3
-CPU-minutes, within the 30 minutes and 180 CPU-minutes aimed at. The machine's speed varied by more than a
-quarter over the day, so the margin is small; runs S and T, over the aim, stood in signoff/pending as ci_time
-until run U, and the row was then taken out.
+CPU-minutes, within the 30 minutes and 180 CPU-minutes aimed at, and the row ci_time was taken out. Run V, the
+clean-clone CI run of commit 6c6d5da (documents only), then took 30.3 minutes and 189.7 CPU-minutes, over both.
+The time of the same CI varies by more than a quarter on this machine, and three of its four runs missed the
+aim, so ci_time stands in signoff/pending again.
 
 ## 35. Two KLayout runs at once lost a file of the kit's PCell library
 
