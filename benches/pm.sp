@@ -15,7 +15,8 @@
 set num_threads=1
 
 * The operating points start with gmin stepping, because a plain Newton start
-* fails with the test pad selected. It is set again after each reset.
+* fails with the test pad selected. It is set again after each reset, except
+* before the tied operating point of track (below).
 option noopiter
 save v(vdd) v(xdut.p1) v(tpad) v(outp) v(outn) v(otap) v(otan) v(gp) v(gn) v(cmctrl) i(vpp) i(vpn)
 
@@ -79,10 +80,13 @@ foreach state 0 1 2
 * tried again with CMCTRL nudged by 2 uV each way, and the steps end once the
 * outputs are within 0.5 mV. The bench stops if an operating point still
 * fails, a tie moves by more than 1 mV or the outputs stay more than 2 mV off.
+* The tied operating point of track starts with plain Newton from the starts
+* of the boost nodes, since the test pad is not selected there. Started with
+* gmin stepping it failed at slow_1p08V_m40C, and the transient fallback then
+* put both outputs at -9 mV (design note 36).
   if $state = 2
     alterparam boosttrack = 1
     reset
-    option noopiter
   end
   alter vttp = settled_tpad
   alter rttp = 1

@@ -20,7 +20,8 @@ XMBOT BOT  P1B  VSS VSS   sg13_lv_nmos w=2u l=0.13u          $ bottom plate to V
 * ---- Track path -----------------------------------------------------------------
 XMIN  BOT  GATE VIN VSS   sg13_lv_nmos w=4u l=0.13u          $ bottom plate follows the input
 XMTG  GATE PGATE TOP TOP  sg13_lv_pmos w=1u l=0.25u          $ slowed to limit the gate rise
-XMPU  PGATE P1  VDD VDD   sg13_lv_pmos w=1u l=0.13u          $ holds PGATE at VDD in hold
+XMPU  PU    P1  VDD VDD   sg13_lv_pmos w=1u l=0.13u          $ holds PGATE at VDD in hold, through XMPC
+XMPC  PGATE VSS PU  VDD   sg13_lv_pmos w=1u l=0.13u          $ cascode: PU stays near |Vtp| when PGATE dips below VSS
 XMPF  PGATE GATE BOT VSS  sg13_lv_nmos w=1u l=0.13u          $ PGATE follows the bottom plate
 XMPS  PGATE P1  BOT VSS   sg13_lv_nmos w=1u l=0.13u          $ starts the turn-on
 

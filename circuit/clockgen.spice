@@ -12,7 +12,19 @@ XFSH  VSS SHORT  SHORTF  gate_filter
 * FREEZE and SHORT change only while CLK is low, so the gating below has no race.
 XICK  VDD VSS CLK    CLKB   gate_inv
 XTR   VDD VSS FREEZEF CLKB   TR     gate_nor2                $ track unless frozen
-XTRE  VDD VSS TR     TOK    TREB   gate_nand2                $ ends early once the timer trips
+* XTRE is a NAND written out, so that its stack node TREM can be cleared. TOK
+* rises at the timer reset while TR is low, and its edge lifted TREM of a plain
+* NAND 71 mV above VDD at 1.32 V and -40 C. XTREC, on CLKB, pulls TREM down from
+* the CLK fall, before the reset raises TOK, as XBE1C does for BEM. It is off in
+* every track, so the trip sees only its drain. A 24 fF load on TREM cost the
+* fast lot 0.6 mV of bootstrap margin, and a weaker XTOK pull-up moved the trip
+* 54 ps earlier.
+XTREA TREB   TR     TREM   VSS  sg13_lv_nmos w=1u l=0.13u    $ ends early once the timer trips; as gate_nand2
+XTREB TREM   TOK    VSS    VSS  sg13_lv_nmos w=1u l=0.13u
+XTREP TREB   TR     VDD    VDD  sg13_lv_pmos w=1u l=0.13u
+XTREQ TREB   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u
+XTREK TREM   TOK    VDD    VDD  sg13_lv_pmos w=1u l=0.13u    $ stack node keeper while TOK is low
+XTREC TREM   CLKB   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u  $ pulls TREM down against XTREK from the CLK fall until TOK rises
 XTRI  VDD VSS TREB   TRE    gate_inv wn=1u wp=2u             $ p2 follows an early end of the track
 
 * ---- Non-overlap core -----------------------------------------------------------
@@ -101,7 +113,11 @@ XBS1  VDD VSS P0SIB  P0S    gate_inv wn=3u wp=0.3u           $ boosted reset, sa
 * P0SI drives the upper device of XBS2. Its fast rise at the start of a short
 * track then finds the stack node tied to P0SB, and it kicked that node 43 mV
 * above VDD at fast_1p32V_85C while the node floated below the lower device.
-XBS2  VDD VSS P0SI   P0S    P0SB   gate_nand2 wn=1u wp=4u
+* At the end of the boosted reset both gates fall and the node floats at VSS;
+* the stack-node load of gate_nand2s holds both kicks within 40 mV. It also
+* slows the P0SB fall, so XMBOT of XBSR holds the bottom plate while the
+* boosted gate starts to rise.
+XBS2  VDD VSS P0SI   P0S    P0SB   gate_nand2s wn=1u wp=4u
 
 * ---- Edge-rate loads ------------------------------------------------------------
 * These nodes drive little, so the Miller kick of their drivers' input edges
@@ -115,8 +131,16 @@ XKD2  P2D    VSS cap_cmim w=4u l=4u
 XKDL  P1DL   VSS cap_cmim w=4u l=4u
 XKSN  SELNB  VSS cap_cmim w=4u l=4u
 XKTS  TRS    VSS cap_cmim w=4u l=4u                          $ XTRN's gate edge lifted TRS 89 mV above VDD
+* XTRN's gate-drain overlap still lifted TRS 54 mV above VDD at the timer
+* start. ARMB falls as TDRV rises, so a coupling capacitor from ARMB gives the
+* opposite charge. A MOS of the same overlap cancelled it as well, but it
+* carried ARMB less the reset dip of TRS, 1.39 to 1.42 V.
+XKTC  ARMB   TRS    cap_cmim w=1.2u l=1.2u                   $ 2.3 fF, about the gate-drain overlap of XTRN
 XKSP  SP     VSS cap_cmim w=4u l=4u                          $ the P0SIB edge lifted SP 57 mV above VDD
+XKTH  TSH    VSS cap_cmim w=3u l=3u                          $ 13.5 fF; the TSHB edge at the CLK fall lifted TSH 52 mV above VDD
 XKAR  ARM    VSS cap_cmim w=3u l=3u                          $ 13.5 fF; the ARMB edge lifted ARM 70 mV above VDD at 1.32 V, -40 C
+XKPE  P1EI   VSS cap_cmim w=4u l=4u                          $ the trip's P1EB and BEM edges lifted P1EI 53 mV above VDD through XBE1N
+XKPB  P1B    VSS cap_cmim w=4u l=4u                          $ the P1 rise took P1B 27 mV below VSS, and XMOFF of the switches carried 1.37 V
 
 * ---- Wiring estimates -----------------------------------------------------------
 XWP1  P1   VSS cparasitic c=40f                              $ phase lines across the core

@@ -20,11 +20,16 @@ SWITCH = [
     ("XMPS",  "nmos",  1.0, 0.13, 1, "PGATE", "P1",    "BOT",  "VSS"),
     ("XMPR",  "nmos",  4.0, 0.13, 1, "GATE",  "VDD",   "MID",  "VSS"),
     ("XMOFF", "nmos",  0.3, 0.13, 1, "MID",   "P1B",   "VSS",  "VSS"),
-    ("XMPU",  "pmos",  1.0, 0.13, 1, "PGATE", "P1",    "VDD",  "VDD"),
+    ("XMPU",  "pmos",  1.0, 0.13, 1, "PU",    "P1",    "VDD",  "VDD"),
+    ("XMPC",  "pmos",  1.0, 0.13, 1, "PGATE", "VSS",   "PU",   "VDD"),
     ("XMCH",  "pmos",  2.0, 0.13, 1, "VDD",   "GATE",  "TOP",  "TOP"),
     ("XMTG",  "pmos",  1.0, 0.25, 1, "GATE",  "PGATE", "TOP",  "TOP"),
 ]
 SWITCH_PORTS = ["VDD", "VSS", "VIN", "VOUT", "P1", "P1B"]
+
+# Nets of two neighbouring devices, joined by a Metal2 bar at the strap tops
+# rather than a track, so the tracks and the boost capacitor stay where they were
+LOCAL = {"PU"}
 
 # ---- Hold capacitor array (circuit/holdcap.spice) -----------------------------
 UNIT_SIDE = 12.85                                  # cap_cmim w = l, um
@@ -145,7 +150,7 @@ def draw_bootswitch(layout):
     tie("ptap1", "VSS")
     nmos_end = x
 
-    # PMOS wells: VDD for XMPU, TOP for XMCH and XMTG
+    # PMOS wells: VDD for XMPU and XMPC, TOP for XMCH and XMTG
     for well in ("VDD", "TOP"):
         x += 2.5
         start = x
@@ -161,7 +166,7 @@ def draw_bootswitch(layout):
 
     # Tracks above and below the row
     height = max(e[2] / e[4] for e in SWITCH)
-    nets_above = sorted({net for net, _, _ in above} | {"TOP", "BOT"},
+    nets_above = sorted({net for net, _, _ in above if net not in LOCAL} | {"TOP", "BOT"},
                         key=lambda n: ["VSS", "VIN", "VOUT", "BOT", "MID", "GATE", "PGATE", "VDD", "TOP"].index(n))
     nets_below = sorted({net for net, _, _ in below})
     track_above = {net: height + 1.2 + i * TRACK_PITCH for i, net in enumerate(nets_above)}
@@ -169,8 +174,11 @@ def draw_bootswitch(layout):
     shared = [net for net in nets_below if net in track_above]
     joints = {net: -1.0 - 0.6 * (len(shared) - i) for i, net in enumerate(shared)}
 
-    spans = {}
+    spans, local = {}, {}
     for net, xs, ys in above:
+        if net in LOCAL:
+            local.setdefault(net, []).append((xs, ys))
+            continue
         canvas.box("Metal2", xs - STRAP_WIDTH / 2, ys, xs + STRAP_WIDTH / 2, track_above[net])
         canvas.via(xs, track_above[net], "Metal2", "Metal3")
         spans.setdefault(("above", net), []).append(xs)
@@ -178,6 +186,13 @@ def draw_bootswitch(layout):
         canvas.box("Metal2", xs - STRAP_WIDTH / 2, ys, xs + STRAP_WIDTH / 2, track_below[net])
         canvas.via(xs, track_below[net], "Metal2", "Metal3")
         spans.setdefault(("below", net), []).append(xs)
+    for net, points in local.items():
+        ys = {y for _, y in points}
+        if len(points) != 2 or len(ys) != 1:
+            raise ValueError("local net %s needs two strap tops at one height, not %s" % (net, points))
+        y = ys.pop()
+        canvas.box("Metal2", min(x for x, _ in points), y - STRAP_WIDTH / 2,
+                   max(x for x, _ in points), y + STRAP_WIDTH / 2)
     for net, xj in joints.items():
         canvas.box("Metal2", xj - STRAP_WIDTH / 2, track_below[net], xj + STRAP_WIDTH / 2, track_above[net])
         canvas.via(xj, track_above[net], "Metal2", "Metal3")

@@ -75,7 +75,7 @@ def test_garbled_line_fails(line):
 
 def test_project_switch_parses():
     faults = fault_list((ROOT / "circuit" / "bootswitch.spice").read_text())
-    assert len([fault for fault in faults if fault.kind == "open"]) == 10 * 4 + 2
+    assert len([fault for fault in faults if fault.kind == "open"]) == 11 * 4 + 2
 
 
 def test_limits_come_from_the_limits_file():
