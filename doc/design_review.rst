@@ -542,6 +542,6 @@ the other two instances keep the extracted switch.
      - XBE1C clears BEM at the CLK fall; cap_cmim on three NAND stack nodes and ARM.
      - Fast lot 1.3683 V at reltol 1e-3, 1.3744 V at 1e-4; typical and slow open (note 33).
    * - 42
-     - Reltol 1e-4: 1.4002 V, XMPU of XBSR (slow lot, −40 °C); 1.3704 V at fast_1p32V_85C.
-     - Cascode XMPC, XKTC, XTREC, loads: met except slow lot, but benches stopped. XKTC and P1B load alone: pm failed.
-     - Both taken back; open (note 34).
+     - Reltol 1e-4: 1.4002 V, XMPU of XBSR (slow, −40 °C); 1.3704 V, fast_1p32V_85C.
+     - XMPC cascode, XKTC, XTREC, loads (note 34); 1 aF cshunt; plain-Newton pm tie (note 36).
+     - Run Y: 1.3665 V at fast_1p32V_85C; slow lot 1.3769 V (XICK), open.

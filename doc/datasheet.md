@@ -45,7 +45,7 @@ bootstrapped switch and the hold capacitor array are also drawn (section 8).
 
 | Block | File | Contents |
 |---|---|---|
-| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.79 pF boost capacitor, protection device; one a side and one as the short-track plate reset |
+| bootswitch | circuit/bootswitch.spice | Bootstrapped NMOS switch, 0.79 pF boost capacitor, protection device, cascoded PGATE pull-up; one a side and one as the short-track plate reset |
 | holdcap | circuit/holdcap.spice | 2 × 2 pF of 0.25 pF cap_cmim units, common centroid, dummy ring |
 | switches | circuit/switches.spice | Bottom-plate, flip, output-reset and plate-reset switches |
 | clockgen | circuit/clockgen.spice | Non-overlap phases p1, p1e, p2, p0, the short-track reset pulse p0s and the short-track RC timer |
@@ -89,12 +89,10 @@ SELN of the sampler and changes them only while CLK is low.
 
 ## 3. Electrical characteristics
 
-Every figure below comes from run K, the clean-clone CI run of commit 7350de3 (`signoff run
-signoff/agahold.toml`, README section 5), on the circuit with the stack-node change of design note 33, which is
-the committed circuit. The device-voltage rows are the exception: the stress bench now solves at reltol 1e-4,
-and they come from `signoff sim signoff/agahold.toml stress` at that tolerance on the same circuit (commits
-3ef105f and 992313a, design note 34). Runs S to V, the clean-clone CI runs of commits 9d02ea9, f161089, badcf37 and 6c6d5da
-(README section 5), gave the same figures for every row of the two tables below. The
+Every figure below comes from run Y, the clean-clone CI run of commit 0dc0172 (`signoff run
+signoff/agahold.toml`, README section 5), on the committed circuit: the mends of design note 34, with a 1 aF shunt
+capacitance on every node in each bench (design note 36). The stress bench solves at reltol 1e-4 and every other
+bench at reltol 1e-3. The
 transistor runs simulate the bootstrapped switches and the hold capacitors from their extracted layouts and the
 other blocks from the schematic with estimated wire loads, and drive the sampler through the kit's pad devices,
 50 Ω sources, kit standard-cell buffers and the next stage's 2 pF load. The corners are typ_1p20V_25C (typ),
@@ -104,26 +102,26 @@ The main figures are given in the table below.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Held-sample error | Nine DC levels over ±0.5 V, every corner | 1.91 | 1.99 | 3.00 | ≤ 5 | mV |
-| Held-sample error after power-up | Supply ramped from 0 V in 9.9 µs, every corner | 1.91 | 1.98 | 3.00 | ≤ 5 | mV |
-| SFDR | 0.96875 MHz, 1.0 Vpp, 64-point coherent record, every corner | 76.23 | 94.42 | 94.78 | ≥ 66 | dB |
-| SFDR under mismatch | typ, eight samples | 92.73 | | 95.66 | ≥ 66 | dB |
-| Output noise | typ, .noise of the hold state from 1 kHz to 10 GHz plus 2kT/(β·Cs), an estimate | | 131.7 | | ≤ 150 | µV rms |
+| Held-sample error | Nine DC levels over ±0.5 V, every corner | 1.94 | 1.98 | 3.01 | ≤ 5 | mV |
+| Held-sample error after power-up | Supply ramped from 0 V in 9.9 µs, every corner | 1.93 | 1.97 | 3.01 | ≤ 5 | mV |
+| SFDR | 0.96875 MHz, 1.0 Vpp, 64-point coherent record, every corner | 76.35 | 94.49 | 95.44 | ≥ 66 | dB |
+| SFDR under mismatch | typ, eight samples | 93.72 | | 95.25 | ≥ 66 | dB |
+| Output noise | typ, .noise of the hold state from 1 kHz to 10 GHz plus 2kT/(β·Cs), an estimate | | 131.8 | | ≤ 150 | µV rms |
 | Settling error | 1.0 V step, 200 ns into the hold, slow at −40 and 85 °C | 0.0021 | | 0.0063 | ≤ 0.25 | mV |
 | Droop | 2 µs test-mode hold, fast | | | 0.0044 | ≤ 1 | mV |
-| Droop under mismatch | fast, eight samples | 0.0043 | | 0.0078 | ≤ 1 | mV |
+| Droop under mismatch | fast, eight samples | 0.0042 | | 0.0076 | ≤ 1 | mV |
 | Phase margin, next-stage load | Hold, every corner | 77.9 | 91.8 | 97.8 | ≥ 60 | degrees |
-| Phase margin, test pad | Hold, OUTP on the bus, every corner | 91.0 | 105.3 | 110.6 | ≥ 45 | degrees |
+| Phase margin, test pad | Hold, OUTP on the bus, every corner | 91.1 | 105.3 | 110.6 | ≥ 45 | degrees |
 | Phase margin, common-mode loop | Hold, every corner | 78.6 | 80.4 | 82.1 | ≥ 45 | degrees |
-| Largest device voltage | Tracking and hold, test mode at both input polarities, every corner; not met at fast | 1.2348 | 1.2539 | 1.3704 | ≤ 1.37 | V |
-| Largest device voltage at 1.32 V and −40 °C | As above, on the process and passives of each lot; not met on any lot | 1.3744 | 1.3831 | 1.4002 | ≤ 1.37 | V |
-| Largest device voltage at 1.32 V and 85 °C | As above, typical and slow lots | 1.3674 | 1.3674 | 1.3687 | ≤ 1.37 | V |
+| Largest device voltage | Tracking and hold, test mode at both input polarities, every corner | 1.2231 | 1.2386 | 1.3665 | ≤ 1.37 | V |
+| Largest device voltage at 1.32 V and −40 °C | As above, on the process and passives of each lot; not met on the slow lot | 1.3624 | 1.3624 | 1.3769 | ≤ 1.37 | V |
+| Largest device voltage at 1.32 V and 85 °C | As above, typical and slow lots | 1.3594 | 1.3619 | 1.3619 | ≤ 1.37 | V |
 | Power | typ, 2 MS/s, bias included | | 0.156 | | ≤ 0.8 | mW |
-| Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner, 50 Ω sources | 1.73 | 8.94 | 8.94 | ≥ 0 | mV |
-| Bootstrap check margin, every lot at 1.08 V | Healthy part, typical and fast lots at −40 and 85 °C, not met | −0.87 | | 1.64 | ≥ 0 | mV |
-| Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.63 | | < 2 (stretch) | mV |
+| Bootstrap check margin | Healthy part against the 28.45 mV threshold, every corner, 50 Ω sources | 1.95 | 8.93 | 8.93 | ≥ 0 | mV |
+| Bootstrap check margin, every lot at 1.08 V | Healthy part, typical and fast lots at −40 and 85 °C, not met | −0.41 | | 1.66 | ≥ 0 | mV |
+| Offset, sigma | typ, 30 fixed-seed mismatch samples, untrimmed | | 1.68 | | < 2 (stretch) | mV |
 
-The SFDR stretch row (74 dB) is met at every corner, with its least figure of 76.23 dB at slow_1p08V_85C, and
+The SFDR stretch row (74 dB) is met at every corner, with its least figure of 76.35 dB at slow_1p08V_85C, and
 so is the offset stretch row.
 
 The rows of the model, the budgets that its fitted parameters are held to, and the test sequencer are given
@@ -132,9 +130,9 @@ come from its RTL in Icarus and from its routed layout.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Model against the transistors | rms error of 16 held samples, full-scale sine, typ | | 0.306 | | ≤ 1 | mV |
-| Fitted on-resistance | Worst over 0.33 to 0.87 V, every corner | 80.3 | 85.7 | 126.5 | ≤ 150 | Ω |
-| Fitted closed-loop time constant | Hold, slow at −40 and 85 °C | 13.18 | | 14.24 | ≤ 15 | ns |
+| Model against the transistors | rms error of 16 held samples, full-scale sine, typ | | 0.274 | | ≤ 1 | mV |
+| Fitted on-resistance | Worst over 0.33 to 0.87 V, every corner | 80.3 | 85.8 | 126.6 | ≤ 150 | Ω |
+| Fitted closed-loop time constant | Hold, slow at −40 and 85 °C | 13.08 | | 14.23 | ≤ 15 | ns |
 | Sequencer bench failures | Three runs around the model | | 0 | | 0 | |
 | Unknown outputs after reset | Icarus, inputs unknown or toggling | | 0 | | 0 | |
 | Setup slack | Routed, slow and fast Liberty, 5% derate | 19.06 | | | ≥ 0 | ns |
@@ -145,16 +143,16 @@ come from its RTL in Icarus and from its routed layout.
 
 The clock generator turns CLK into the phases below with transistor delays and kit RC cells. The figures come
 from the clockgen_phases bench on the schematic, with each phase line loaded by the gates that it drives, in
-run K. They are given in ns in the table below.
+run Y. They are given in ns in the table below.
 
 | Phase timing | Typ | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Limit |
 |---|---|---|---|---|---|
-| Fall of p1e ahead of the fall of p1 | 0.68 | 0.87 | 0.84 | 0.54 | 0.5 to 1 ns |
-| Rise of p2 after the fall of p1 | 1.40 | 2.26 | 2.09 | 1.02 | 1 to 2 ns |
-| Rise of p1e after the fall of p2 | 1.40 | 2.40 | 2.23 | 0.98 | ≥ 0 ns |
-| Rise of p1 after the fall of p2 | 1.93 | 3.32 | 3.15 | 1.32 | ≥ 0 ns |
-| Plate reset p0, normal mode | 2.58 | 3.52 | 3.42 | 2.06 | 2 to 3 ns |
-| Short track window, end of p0s to the fall of p1e | 1.33 | 1.78 | 1.85 | 1.08 | 0.5 to 2 ns |
+| Fall of p1e ahead of the fall of p1 | 0.67 | 0.85 | 0.83 | 0.55 | 0.5 to 1 ns |
+| Rise of p2 after the fall of p1 | 1.41 | 2.26 | 2.09 | 1.02 | 1 to 2 ns |
+| Rise of p1e after the fall of p2 | 1.52 | 2.64 | 2.47 | 1.06 | ≥ 0 ns |
+| Rise of p1 after the fall of p2 | 2.05 | 3.57 | 3.41 | 1.39 | ≥ 0 ns |
+| Plate reset p0, normal mode | 2.57 | 3.52 | 3.39 | 2.06 | 2 to 3 ns |
+| Short track window, end of p0s to the fall of p1e | 1.35 | 1.78 | 1.86 | 1.09 | 0.5 to 2 ns |
 
 Every gap that keeps two switches from conducting together (p1e and p1 after p2, p2 after p1) is positive at
 every corner. The p1-to-p2 gap and p0 grow beyond their ranges at the slow corners because the kit pairs its
@@ -162,7 +160,7 @@ large-resistance and large-capacitance passives with the slow transistors, so an
 gate delay about three times from the fast corner to the slow one. Both rows are recorded as out of reach after
 three attempts each (doc/attempts).
 
-In a short-track sample the plate reset is the boosted one (p0s, 12.6 to 19.5 ns in run K), and the edge that ends it
+In a short-track sample the plate reset is the boosted one (p0s, 12.6 to 19.5 ns in run Y), and the edge that ends it
 starts an RC timer of 5.8 kΩ of rppd and a 5/0.5 µm NMOS at full drive into 111 fF of cap_cmim. The timer's trip
 drops p1e, so the window runs from the end of p0s to the fall of p1e. The NMOS carries a fifteenth of the timer
 resistance, so that the window follows the switches' time constant across the two slow corners.
@@ -225,8 +223,11 @@ at full size).
 
 The bootstrap errors on every lot at 1.08 V are given in mV in the table below, from the three lot runs of
 `make lots` (signoff/records/bootcheck_lots.toml on the project and on its two copies) on commit 7350de3
-(extracted switch, except the changed XBSP cell of the P side at 0.15, which is from the schematic). The halved
-part is tests/faults/weak_boost.patch.
+(extracted switch, except the changed XBSP cell of the P side at 0.15, which is from the schematic). That was the
+circuit before the mends of design note 34, and `make lots` was not run again. The halved part is
+tests/faults/weak_boost.patch. On the committed circuit, run Y read the healthy part at 27.08 and 26.79 mV on the
+typical lot, 25.39 and 26.50 mV on the slow lot and 28.49 and 28.86 mV on the fast lot, at −40 and 85 °C, and the
+halved part at 29.40 and 28.88 mV on the slow lot; the other cells of the table were not run on it.
 
 | Part | typical, −40 °C | typical, 85 °C | slow, −40 °C | slow, 85 °C | fast, −40 °C | fast, 85 °C |
 |---|---|---|---|---|---|---|
@@ -234,10 +235,12 @@ part is tests/faults/weak_boost.patch.
 | Both boost capacitors halved | 32.26 | 29.87 | 30.96 | 29.74 | 32.82 | 31.45 |
 | P side alone at 0.15 of the area | 56.35 | 47.34 | 55.70 | 48.73 | 55.11 | 49.81 |
 
-The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, so it does not yet serve the
-test floor. At 50 Ω it passes the healthy part of the typical and slow lots, with 0.50 mV to spare on the typical
-lot at −40 °C. None of these margins covers the ±5 Ω source tolerance of section 5.2. It catches the P side at
-0.15 on every lot by at least 18.9 mV, and the halved part on every lot. On the fast lot at −40 °C, where the
+The 28.45 mV threshold rejects healthy parts of the fast lot at both temperatures, in run Y too by 0.04 and 0.41
+mV, so it does not yet serve the test floor. At 50 Ω it passes the healthy part of the typical and slow lots, with
+0.50 mV to spare on the typical lot at −40 °C in the table and 1.37 mV in run Y. None of these margins covers the
+±5 Ω source tolerance of section 5.2. In the table it catches the P side at 0.15 on every lot by at least 18.9 mV,
+and the halved part on every lot; in run Y the halved part exceeds the threshold on the slow lot by 0.95 and
+0.43 mV. On the fast lot at −40 °C, where the
 healthy margin is least, the ends of the source tolerance give 26.78 and 31.83 mV for the healthy part at 45 and
 55 Ω, 30.40 and 35.18 mV for the halved part, and 52.41 and 57.79 mV for the P side at 0.15 (same runs). With 2 nH
 in series at each input pin the healthy part there read 25.80 mV, 3.7 mV below the figure without it, on commit
@@ -294,23 +297,23 @@ agahold_model #(.PARAMETERS("model/params/slow_1p08V_85C.txt")) sampler (
 
 The model bench runs the fits, then the whole circuit as transistors and the model in Icarus on the same
 16-sample full-scale sine, and compares their held samples 10 ns before the end of each hold. Its figures in
-run K are given below.
+run Y are given below.
 
 | Figure | typ_1p20V_25C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| rms error against the transistors (mV) | 0.306 | 0.195 | 0.245 | 0.421 |
-| On-resistance over 0.33 to 0.87 V (Ω) | 74.6 to 85.7 | 95.1 to 118.1 | 107.0 to 126.5 | 73.4 to 80.3 |
-| Closed-loop time constant (ns) | 10.47 | 13.18 | 14.24 | 10.88 |
-| Slew rate (V/µs, differential) | 8.47 | 19.27 | 8.09 | 8.89 |
-| Static gain error (%) | 0.386 | 0.340 | 0.506 | 0.457 |
-| Injected charge (fC) | 0.100 | −0.464 | −0.363 | 0.722 |
+| rms error against the transistors (mV) | 0.274 | 0.193 | 0.247 | 0.401 |
+| On-resistance over 0.33 to 0.87 V (Ω) | 74.7 to 85.8 | 95.1 to 118.2 | 107.0 to 126.6 | 73.4 to 80.3 |
+| Closed-loop time constant (ns) | 10.47 | 13.08 | 14.23 | 10.88 |
+| Slew rate (V/µs, differential) | 8.51 | 20.12 | 8.08 | 8.90 |
+| Static gain error (%) | 0.386 | 0.345 | 0.508 | 0.458 |
+| Injected charge (fC) | 0.098 | −0.454 | −0.354 | 0.726 |
 | Hold capacitor (pF) | 2.022 | 2.220 | 2.221 | 1.825 |
-| Sampling delay after the CLK fall (ns) | 1.08 | 2.16 | 2.06 | 0.62 |
-| CPU time of the bench (s) | 99.7 | 91.4 | 85.3 | 74.1 |
+| Sampling delay after the CLK fall (ns) | 1.17 | 2.36 | 2.24 | 0.67 |
+| CPU time of the bench (s) | 184.9 | 148.0 | 134.1 | 129.9 |
 
 The model reproduces the static error and the settling of the transistors, but its only odd-order distortion
 is the cubic injection term, fitted to five DC levels, so its spectrum is far cleaner than the transistors'
-(120.77 dB SFDR at typ_1p20V_25C in the records against 94.42 dB from the transistors in run K). The records too long for CI (a 4096-point spectrum and a
+(120.77 dB SFDR at typ_1p20V_25C in the records against 94.49 dB from the transistors in run Y). The records too long for CI (a 4096-point spectrum and a
 2048-sample ramp at each corner) are in the model records document (doc/model_records.md), and their SFDR and
 INL do not stand in for the transistor rows.
 
@@ -352,12 +355,13 @@ The bootstrapped switch and the hold capacitor array are drawn from the kit's PC
 side and the plate reset), with the n-well of the boost PMOS on the boost capacitor's top plate and substrate ties
 beside the NMOS row. The array is the 4 × 4 common-centroid core of circuit/holdcap.spice inside a ring of 20
 dummies, with GP and GN routed alike. Every bench of the sampler simulates both blocks from their extracted
-layouts (capacitance only). The figures of each block alone are given below, from `signoff run --release` of its
-own configuration on commit fd37f2e (run I), which ended SIGNOFF PASS for both.
+layouts (capacitance only). The figures of each block alone are given below, from `signoff run` of its own
+configuration in run Y, which ended SIGNOFF PASS for both. The switch carries the cascode XMPC of design note 34
+beside XMPU; no release run has been made of it.
 
 | Block | Area | DRC, LVS | Own rows | LU.b margin | Metal1 margin | Metal2 to 5 margin |
 |---|---|---|---|---|---|---|
-| bootswitch | 1578 µm² | clean, match | Ron 80.9 to 128.5 Ω at 0.35 and 0.85 V (≤ 150 Ω), gate drive 0.887 to 0.916 VDD (≥ 0.88), 1.112 to 1.365 V on XMPR, XMTG and XMIN as the plate reset (≤ 1.37 V) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
+| bootswitch | 1728 µm² | clean, match | Ron 80.9 to 128.6 Ω at 0.35 and 0.85 V (≤ 150 Ω), gate drive 0.887 to 0.916 VDD (≥ 0.88), 1.108 to 1.364 V on XMPR, XMTG and XMIN as the plate reset (≤ 1.37 V) | 12.91 µm | ≥ 2.0 µm (search limit) | 0.36 µm |
 | holdcap | 18875 µm² | clean, match | P to N capacitance ratio 1.0003 to 1.0004 | no N+ area | no wide line | 1.40 µm |
 
 Neither cell uses TopMetal2. The layouts are shown below.
@@ -367,7 +371,7 @@ Neither cell uses TopMetal2. The layouts are shown below.
 
 ## 9. Curves
 
-The curves below are made by doc/plots.py from the run folders of run K. The held error over the input
+The curves below are made by doc/plots.py from the run folders of run Y. The held error over the input
 staircase at each corner (function bench):
 
 ![Held error](function.png)
@@ -396,18 +400,17 @@ The on-resistance of the bootstrapped switch against its input at each corner (t
 
 ## 10. Open items
 
-The rows and items below are not met in run K, in the stress runs at reltol 1e-4 or in the records outside CI. Each stands in the project's list
+The rows and items below are not met in run Y or in the records outside CI. Each stands in the project's list
 of open items with its reason and the attempts made.
 
 | Item | Figure | Limit | Note |
 |---|---|---|---|
-| Rise of p2 after the fall of p1 | 2.26 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C (run K) | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
-| Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.42 ns at slow_1p08V_85C (run K) | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
+| Rise of p2 after the fall of p1 | 2.26 ns at slow_1p08V_m40C, 2.09 ns at slow_1p08V_85C (run Y) | 1 to 2 ns | Out of reach after three attempts, best 1.02 to 2.18 ns |
+| Plate reset p0 | 3.52 ns at slow_1p08V_m40C, 3.39 ns at slow_1p08V_85C (run Y) | 2 to 3 ns | Out of reach after three attempts, best 2.04 to 3.22 ns |
 | Bootstrap check at the slow crossings with bcs passives | margin −7.51 and −8.41 mV | ≥ 0 mV | Crossings run on commit 02246bf (doc/crossings.md), outside CI; out of reach after three attempts (doc/attempts/crossings_bootcheck_1.md to _3.md) |
 | Plate reset p0 at fast_wcsrc_1p08V_85C | 3.03 ns | 2 to 3 ns | Crossings run on commit 02246bf |
-| Bootstrap check on the fast lot at 1.08 V | margin −0.87 mV at −40 °C and −0.58 mV at 85 °C (run K) | ≥ 0 mV | The row bootcheck_lots runs in CI |
-| Largest device voltage at fast_1p32V_85C | 1.3704 V on XTRN of the short-track timer, reltol 1e-4 | ≤ 1.37 V | The row stress runs in CI. A mend that met it was taken back (design note 34) |
-| Largest device voltage at 1.32 V and −40 °C | 1.3831 V (typical) and 1.4002 V (slow) on XMPU of the extracted plate-reset switch XBSR, 1.3744 V (fast) on XTRN, reltol 1e-4 | ≤ 1.37 V | The row stress_cold runs in CI. Mends that met the typical and fast lots were taken back (design note 34) |
+| Bootstrap check on the fast lot at 1.08 V | margin −0.04 mV at −40 °C and −0.41 mV at 85 °C (run Y) | ≥ 0 mV | The row bootcheck_lots runs in CI, at reltol 1e-3 (design note 36) |
+| Largest device voltage at 1.32 V and −40 °C | 1.3769 V on the slow lot, on XICK, whose gate the benches' kit sg13g2_buf_4 lifts above VDD, reltol 1e-4 (run Y) | ≤ 1.37 V | The row stress_cold runs in CI. The typical and fast lots meet it (design notes 34 and 36) |
 
 The short window is an RC of kit passives with a small NMOS share, while the input-path time constant follows
 the transistors. With slow transistors and bcs passives the window is 1.43 to 1.50 ns against 1.75 to 1.85 ns

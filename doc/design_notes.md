@@ -939,3 +939,92 @@ via_stack_code_pre.py missing. The Makefile now gives each KLayout run a tempora
 build/ (TMPDIR) and removes it afterwards. The same test, ten times over, then failed in none of 40 builds. In
 run T, the clean-clone CI run of commit f161089 with that change, both fault builds of bootswitch went through
 and both faults were caught.
+
+## 36. A shunt capacitance on every node, and the mends of design note 34 again
+
+The mends of design note 34 met the stress row at fast_1p32V_85C, but each CI run of them stopped somewhere with
+"timestep too small", and they were taken back. Before the circuit was judged again, the stops were taken up
+once more, on copies of run folders of this session, each copy with one change. Three configurations were run
+first over the whole benches: method trap at reltol 1e-3 on the committed circuit and on the mended one (the
+circuit of commit 02a1641), both ended during their stress and bootcheck benches, and method trap at reltol 1e-4
+on the mended one, ended after its sfdr bench.
+
+Tolerance and method, on copies of one run folder each (times are the seconds of each run, one thread, with
+other runs on the machine):
+
+| Deck | gear 1e-3 | gear 1e-4 | gear 1e-5 | trap 1e-3 | trap 1e-4 | trap 1e-5 |
+|---|---|---|---|---|---|---|
+| function at typ_1p20V_25C, committed circuit: largest held error | 1.9874 mV, 167 s | 2.0125 mV, 346 s | 2.0165 mV, 511 s | 2.0797 mV | 2.0162 mV, 215 s | 2.0161 mV, 442 s |
+| bootcheck at slow_1p08V_85C, mended circuit: margin | 1.939 mV, 581 s | | 2.455 mV, 2004 s | 2.352 mV | 2.450 mV, 861 s | 2.468 mV, 1551 s |
+
+- At reltol 1e-3 gear moved the held samples by up to 29 µV from 1e-5 and read the bootstrap check margin
+  0.52 mV low. The configuration's comment had given under 5 µV against 1e-4; it now gives these figures. The
+  limits are 5 mV and 0 mV, and no row was rerun at a tighter tolerance here, so the bootstrap figures of this
+  project, and the listed miss bootcheck_lots, are figures of gear at 1e-3.
+- Trap at 1e-3 read the held error 63 µV high, and trap at 1e-4 was within 0.5 µV of 1e-5.
+- On the committed circuit, the stress bench with trap at 1e-4 read 1.3721 V at fast_1p32V_85C on XTRN, against
+  1.3704 V with gear at 1e-4, and 1.2544, 1.3054 and 1.2363 V at the other locked corners.
+
+The configuration with trap at 1e-3 stopped as well on the mended circuit: sfdr's mismatch sample 6 at
+typ_1p20V_25C stopped at 23.5 µs, a CLK rise of the bench, naming VINP, and pm's tied operating point of track
+at slow_1p08V_m40C failed. On the committed circuit every deck that had finished ran through. Trap is no cure,
+and it was not taken up.
+
+ngspice's option cshunt puts a capacitor from every node to ground. With 1 aF, against node capacitances of
+femtofarads:
+- sfdr sample 6 with trap at 1e-3, run to 24 µs: it stopped at 23.5 µs as it stood, and ran through with
+  cshunt. It ran through without the pad clamps at both inputs as well;
+- bootcheck at typ_1p20V_25C with gear at 1e-3 on the mended circuit, run to 24 µs: it stopped at 23.5174 µs
+  naming xclk.net1 as it stood, the stop of run P, and ran through with cshunt;
+- pm at slow_1p08V_m40C with trap at 1e-3: its track state converged with cshunt, with a common-mode margin of
+  82.08 degrees;
+- function at typ_1p20V_25C with gear at 1e-3 on the committed circuit: the largest held error moved from
+  1.9874 to 1.9875 mV.
+
+Every configuration of agahold (sign-off, records and crossings) now solves with cshunt = 1e-18. The records and
+crossings that the documents cite were made before.
+
+Run X, `signoff run signoff/agahold.toml` of the circuit and solver options of commit 0dc0172 with pm.sp as it
+was before, was ended during its stress and bootcheck runs at 1.32 V and 1.08 V. Every deck that had finished
+ran through except pm at slow_1p08V_m40C. There the tied operating point of track failed gmin
+and source stepping, and the transient fallback converged with both outputs at −8.9 mV against the settled
+0.527 V. The bench's Newton step on CMCTRL, whose slope on the output common mode is 1.4e-4 in track, then
+went far, and the operating point failed for each nudge. That operating point is the only one where the test
+pad is not selected and the bench still skipped the plain Newton start. In copies of the deck that ran state 2
+alone, a plain Newton start converged at once (outputs 0.52674 V, margin 82.08 degrees), and so did the old
+start with nodesets on both outputs. pm.sp now starts that operating point with plain Newton; `signoff sim` of
+pm on that tree then gave margins at all four corners, 78.64 to 82.08 degrees for the common-mode loop.
+
+A check at reltol 1e-5 (`signoff sim` of stress with the command at 1e-5 on the same tree) read 1.3667 V at
+fast_1p32V_85C, against 1.3665 V at 1e-4. The runs at 1.32 V and −40 °C did not finish: the slow lot's
+command passed the command's 30-minute time-out of `signoff sim`, and the fast lot's was ended with it.
+
+Run Y, the clean-clone CI run of commit 0dc0172, ran every bench through and ended SIGNOFF OPEN for agahold, with
+the rows below and all three faults caught, and SIGNOFF PASS for bootswitch and holdcap.
+
+| Row | Before (run K's circuit; stress at reltol 1e-4, design note 34) | Run Y |
+|---|---|---|
+| stress, the four locked corners | 1.2539, 1.3056, 1.2348 and 1.3704 V | 1.2386, 1.2928, 1.2231 and 1.3665 V (XMCH of XBSP at fast_1p32V_85C) |
+| stress_cold, typical, slow and fast lots | 1.3831, 1.4002 and 1.3744 V | 1.3624, 1.3769 (the NMOS of XICK) and 1.3667 V |
+| stress_hot, typical and slow lots | 1.3674 and 1.3687 V | 1.3619 and 1.3594 V |
+| bootcheck at slow_1p08V_m40C and slow_1p08V_85C | 2.120 and 1.728 mV (run K) | 3.060 and 1.949 mV |
+| bootcheck_lots, typical lot at −40 and 85 °C | 0.498 and 1.636 mV (run K) | 1.370 and 1.660 mV |
+| bootcheck_lots, fast lot at −40 and 85 °C | −0.873 and −0.583 mV (run K) | −0.039 and −0.407 mV |
+| weak-boost fault, error at slow_1p08V_m40C and slow_1p08V_85C | 30.96 and 29.74 mV (`make lots`, commit 7350de3) | 29.40 and 28.88 mV |
+| nonoverlap at slow_1p08V_m40C and slow_1p08V_85C | 2.255 and 2.094 ns (run K) | 2.258 and 2.092 ns |
+| p0_length at slow_1p08V_m40C and slow_1p08V_85C | 3.517 and 3.416 ns (run K) | 3.517 and 3.392 ns |
+| short_window over the four corners | 1.084 to 1.852 ns (run K) | 1.093 to 1.856 ns |
+| pm_cm, least | 78.64 degrees (run K) | 78.64 degrees |
+| offset, sigma of 30 samples | 1.632 mV (run K) | 1.676 mV |
+
+The stress row is met at every locked corner. stress_cold misses on the slow lot only, on XICK, whose gate the
+benches' kit sg13g2_buf_4 lifts above VDD; the attempts on it are in design note 34, and the load on CLK that met
+it was not tried again with cshunt. Every listed miss of a row moved by less than a tenth of it or got better.
+The weak-boost fault is caught with less room than before, 0.95 and 0.43 mV over the threshold: against the
+records of commit 7350de3 its error fell by 1.56 and 0.86 mV at the two slow corners, and the healthy part's by
+0.94 and 0.22 mV. No run isolated why. The fault still fails bootcheck_tester at both corners.
+The switch's drawing carries XMPC between XMPU and PGATE, and its cell grew from 1578 to 1728 µm².
+
+Run Y took 50.8 minutes and 330.8 CPU-minutes on 8 cores. The machine ran about 1.9 times slower than that of
+run V: sequencer_flow, an OpenROAD run of the unchanged sequencer, took 110 s against 58 s, and every bench's time
+a run rose by 1.5 to 2.3 times (README, section 5).
