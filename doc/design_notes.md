@@ -949,8 +949,8 @@ first over the whole benches: method trap at reltol 1e-3 on the committed circui
 circuit of commit 02a1641), both ended during their stress and bootcheck benches, and method trap at reltol 1e-4
 on the mended one, ended after its sfdr bench.
 
-Tolerance and method, on copies of one run folder each (times are the seconds of each run, one thread, with
-other runs on the machine):
+Tolerance and method, on one run folder each and copies of it (the trap 1e-3 figures are those of the two
+configuration runs above; times are the seconds of each run, one thread, with other runs on the machine):
 
 | Deck | gear 1e-3 | gear 1e-4 | gear 1e-5 | trap 1e-3 | trap 1e-4 | trap 1e-5 |
 |---|---|---|---|---|---|---|
@@ -1018,8 +1018,8 @@ the rows below and all three faults caught, and SIGNOFF PASS for bootswitch and 
 | offset, sigma of 30 samples | 1.632 mV (run K) | 1.676 mV |
 
 The stress row is met at every locked corner. stress_cold misses on the slow lot only, on XICK, whose gate the
-benches' kit sg13g2_buf_4 lifts above VDD; the attempts on it are in design note 34, and the load on CLK that met
-it was not tried again with cshunt. Every listed miss of a row moved by less than a tenth of it or got better.
+benches' kit sg13g2_buf_4 lifts above VDD; the attempts on it are in design note 34. The load on CLK, which met it
+at reltol 1e-4 (1.3694 V) but not at 1e-5 (1.3741 V), was not tried again with cshunt. Every listed miss of a row moved by less than a tenth of it or got better.
 The weak-boost fault is caught with less room than before, 0.95 and 0.43 mV over the threshold: against the
 records of commit 7350de3 its error fell by 1.56 and 0.86 mV at the two slow corners, and the healthy part's by
 0.94 and 0.22 mV. No run isolated why. The fault still fails bootcheck_tester at both corners.
