@@ -93,7 +93,8 @@ SELN in the period in which SELP falls, and both boost capacitors halved, which 
 V with errors of 29.40 and 28.88 mV at slow_1p08V_m40C and slow_1p08V_85C against its 28.45 mV threshold) and the two
 faults of bootswitch (an n-well tied to VDD, which LVS catches, and the halved boost capacitor as a design slip,
 which fails gate_drive at 0.800 to 0.845 of VDD) were caught. The stress row is met at every locked corner, with
-1.3665 V at fast_1p32V_85C on XMCH of the extracted input switch XBSP (1.3667 V at reltol 1e-5, design note 36).
+1.3665 V at fast_1p32V_85C on XMCH of the extracted input switch XBSP; outside run Y, `signoff sim` of stress at
+reltol 1e-5 read 1.3667 V there (design note 36).
 stress_cold misses on the slow lot at 1.32 V and −40 °C with 1.3769 V on the NMOS of XICK, the clock generator's
 input inverter, whose gate the benches' kit sg13g2_buf_4 lifts above VDD; the typical and fast lots meet it with
 1.3624 and 1.3667 V.
